@@ -1,0 +1,24 @@
+"""ATE stub: the procedure's measure() and program() on a user's tester.
+
+A user supplies three callables of the tester: set_temperature(temp_c) (returns once the
+part is soaked), set_codes(level, slope) (drives the trim pins; program() burns them), and
+read_vref() -> volts (the chopped output, averaged over a whole number of clock periods).
+"""
+
+
+class AteStub:
+    def __init__(self, set_temperature, set_codes, read_vref, burn=None):
+        self.set_temperature, self.set_codes, self.read_vref, self.burn = set_temperature, set_codes, read_vref, burn
+        self.temp_c = None
+
+    def measure(self, temp_c, level, slope):
+        if self.temp_c != temp_c:
+            self.set_temperature(temp_c)
+            self.temp_c = temp_c
+        self.set_codes(level, slope)
+        return self.read_vref()
+
+    def program(self, level, slope):
+        self.set_codes(level, slope)
+        if self.burn is not None:
+            self.burn(level, slope)
