@@ -3,6 +3,7 @@
 # kit's models, the corner and the cells (signoff/bgr.toml).
 CONFIG  ?= signoff/bgr.toml
 CORNER  ?= tt
+SAMPLES ?= 0
 PYTHON  ?= python3
 BENCHES := chop trim startup psrr loop noise clkgen vbe slope_tree enable amp_ol
 
@@ -12,7 +13,8 @@ help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
 	@echo "make test            the project's tests (pytest)"
 	@echo "make signoff         signoff run on every configuration in signoff/"
-	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u]   one bench: $(BENCHES)"
+	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
+	@echo "                    (SAMPLES=0, the default, leaves the mismatch rows out)"
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,4 +26,4 @@ signoff:
 	done
 
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(AT),--at $(AT))
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT))

@@ -13,11 +13,8 @@ amp_ol: the bgr amplifier alone -- open-loop gain, unity-gain frequency, chopped
 *   gain_db   |v(vg) / (v(inp) - v(inn))| at 1 Hz (static phase 0), dB
 *   ugf_khz   frequency where that gain is 1
 *   pm_amp_deg  180 deg + its phase there (the amplifier alone, loaded by the mirror gates)
-*   resid_uv  DR2: the residual input offset, chopped at 1 MHz, averaged over 10 whole clock
-*             periods, with a 3 mV threshold shift put in each first-stage device in turn
-*             (pair, folding sinks, PMOS loads: delvto of the kit's PSP instance, altered by
-*             the bench; nothing is added to the IP); worst |residual - residual without shift|
-*   resid0_uv the chopped residual with no shift (charge injection and clock feedthrough)
+*   resid0_uv DR2: the chopped residual input offset at 1 MHz, averaged over 10 whole clock
+*             periods (charge injection and clock feedthrough of the matched amplifier)
 .include ../circuits/amp.sp
 .include ../circuits/amp_front.sp
 .include ../circuits/bias.sp
@@ -84,20 +81,5 @@ let dv = v(inp) - v(inn)
 meas tran r0 avg dv from=20u to=30u
 let resid0_uv = r0*1e6
 echo "resid0_uv = $&resid0_uv"
-let worst = 0
-foreach dev n.xa.xfr.xm1.nsg13_hv_pmos n.xa.xfr.xm2.nsg13_hv_pmos n.xa.xmn1.nsg13_hv_nmos n.xa.xmn2.nsg13_hv_nmos n.xa.xml1.nsg13_hv_pmos n.xa.xml2.nsg13_hv_pmos
-  alter @$dev[delvto]=0.003
-  tran 5n 30u 0 5n
-  let dv = v(inp) - v(inn)
-  meas tran rk avg dv from=20u to=30u
-  let dk = (rk - r0)*1e6
-  echo "shift 3 mV in $dev: residual change $&dk uV"
-  if abs(dk) > worst
-    let worst = abs(dk)
-  end
-  alter @$dev[delvto]=0
-end
-let resid_uv = worst
-echo "resid_uv = $&resid_uv"
 .endc
 .end

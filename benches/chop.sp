@@ -10,23 +10,36 @@ chop: whole bgr, chopped 1 MHz clock, mid codes, 2 pF on vref
 .include fixture.sp
 .param vpre=0.6
 .ic v(vref)={vpre}
-.options method=gear reltol=1e-4
+* trapezoidal integration: with gear the transient stopped at a clock edge with "timestep too
+* small" at Q1 (seen at tt at 34.75 us); trap ran through with the same figures (note 305)
+.options method=trap reltol=1e-4
+* operating point: ngspice's transient op alone, 100 us from the fixture's nodeset in 10 ns
+* steps (a static solution, ten filter time constants); Newton, gmin and source stepping are
+* skipped: at slow_cold and fast_hot they failed, and the transient op after them stalled
+* (docs/notes/201)
 .control
 alterparam chop=0
 alterparam ph=0
 reset
+optran 0 0 0 10n 100u 0
 op
-let vstat0 = v(vref)
+* shell variables outlive the plot of each analysis
 let vdc0 = (v(xdut.d) - v(xdut.qb))*1000
+set vstat0 = "$&v(vref)"
+echo "vstat0_v = $vstat0"
+echo "vdc_mv = $&vdc0"
 alterparam ph=1
 reset
+optran 0 0 0 10n 100u 0
 op
-let vstat1 = v(vref)
-let vmean = (vstat0 + vstat1)/2
+set vstat1 = "$&v(vref)"
+echo "vstat1_v = $vstat1"
+let vmean = ($vstat0 + $vstat1)/2
 alterparam vpre = $&vmean
 alterparam ph=0
 alterparam chop=1
 reset
+optran 0 0 0 10n 100u 0
 save vref xdut.sense xdut.a vsup#branch
 tran 2n 40u 0 10n
 let dvin = v(xdut.sense) - v(xdut.a)
@@ -41,8 +54,5 @@ echo "vref = $&vref_avg"
 echo "vos_uv = $&vos_uv"
 echo "ripple_mv = $&ripple_mv"
 echo "idd_ua = $&idd_ua"
-echo "vstat0_v = $&vstat0"
-echo "vstat1_v = $&vstat1"
-echo "vdc_mv = $&vdc0"
 .endc
 .end

@@ -34,18 +34,25 @@ xmt s pbias vdd vdd sg13_hv_pmos w=20u l=4u ng=2
 * mismatch is chopped by the output chopper)
 xmn1 f1 nbias vss vss sg13_hv_nmos w=15u l=4u ng=2
 xmn2 f2 nbias vss vss sg13_hv_nmos w=15u l=4u ng=2
-* NMOS cascodes, 2.5 uA: w=4u l=1u, gm*ro ~ 50 for the high-impedance x node
-xmc1 y ncas c1 vss sg13_hv_nmos w=4u l=1u ng=1
-xmc2 x ncas c2 vss sg13_hv_nmos w=4u l=1u ng=1
+* NMOS cascodes, 2.5 uA: w=24u l=6u (W/L 4 as in the first cut, so c1/c2 keep their level).
+* They sit outside the output chopper, so their Vth mismatch is not chopped: it offsets
+* V(c1) - V(c2), and each chopper edge (the make-before-break overlap shorts c1 to c2, and f1/f2
+* swap between them) turns it into an input offset of ~33 uV per mV (amp_ol study, tt). Area
+* 144 um^2: sigma(Vth) 0.58 mV a device (4u x 1u gave 3.5 mV: a 125 uV sigma residual,
+* docs/notes/204-cascode-mismatch-residual.md)
+xmc1 y ncas c1 vss sg13_hv_nmos w=24u l=6u ng=2
+xmc2 x ncas c2 vss sg13_hv_nmos w=24u l=6u ng=2
 
 * ---- PMOS loads (mirror with the gates at the diode-side cascode drain y), 2.5 uA each
 * w=4u l=4u: strong inversion (Vov ~ 0.35 V) so their mismatch current is small before it is
 * chopped; Vsd 0.56 V at tt, 0.43 V at slow_cold (pcas sets it)
 xml1 l1 y vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 xml2 l2 y vdd vdd sg13_hv_pmos w=4u l=4u ng=1
-* PMOS cascodes, gate pcas (vdd-referenced): w=8u l=1u, near weak inversion, low Vsg
-xmk1 y pcas k1 vdd sg13_hv_pmos w=8u l=1u ng=1
-xmk2 x pcas k2 vdd sg13_hv_pmos w=8u l=1u ng=1
+* PMOS cascodes, gate pcas (vdd-referenced): w=32u l=4u (W/L 8 as in the first cut: near weak
+* inversion, low Vsg). Outside the load chopper, like the NMOS cascodes: ~18 uV of residual per
+* mV of their Vth mismatch; area 128 um^2 gives sigma(Vth) 0.40 mV a device (8u x 1u: 1.6 mV)
+xmk1 y pcas k1 vdd sg13_hv_pmos w=32u l=4u ng=2
+xmk2 x pcas k2 vdd sg13_hv_pmos w=32u l=4u ng=2
 
 * ---- second stage: PMOS common source, 8 uA
 * w=4u l=1u: Vsg ~ 1.0 V at 8 uA keeps x >= 0.18 V below the PMOS cascodes' sources at fast_hot

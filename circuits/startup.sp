@@ -13,7 +13,21 @@
 *   pair: units 3u x 5u; 6 units (90 um^2) against 7 (105 um^2): 0.65 mV
 *   loads: 2u x 40u (80 um^2) each, 1.1 mV as a pair, times gm_n/gm_p ~ 0.45: 0.5 mV
 *   sigma ~ 0.8 mV by the kit's figures, 3 sigma ~ 2.5 mV: under half the lowest re-arm
-*   threshold (6 mV at -40 C). Measured on 10 seeds at slow_cold: see the datasheet notes.
+*   threshold (6 mV at -40 C).
+* Why the re-arm threshold is the one that counts: a dead core gives V(d) - V(qb) = 0. An
+*   offset towards release shifts both trip points down; once it exceeds the re-arm
+*   threshold, zero input lies inside the hysteresis band, and a detector that comes up
+*   released stays released: the part never starts. So 3 sigma of offset must stay well
+*   under the re-arm threshold at the coldest corner.
+* Measured (this block alone, qb held at the running core's level, d = qb + dV swept up from
+*   the dead state and back down; k crossing vdd/2; 10 mismatch seeds each; hand bench, not
+*   in the project):
+*     corner      release mV (mean, sigma)   re-arm mV (mean, sigma, range)
+*     slow_cold   15.8, 0.57                  6.15, 0.60, 5.33 .. 6.98
+*     tt          19.4, 0.58                  7.52, 0.62, 6.68 .. 8.43
+*     fast_hot    23.1, 0.60                  9.00, 0.63, 8.13 .. 9.93
+*   3 sigma of offset = 1.8-1.9 mV against a re-arm threshold of 6.2 mV (mean, -40 C): the
+*   worst seed keeps 5.3 mV, ~10 sigma from zero input.
 * The detector's output o drives an NMOS gain stage (node k = high while the core is dead)
 * and an inverter (kb = low while dead). While dead: a limited current (~2 uA) is injected
 * into node a (the amplifier's inn: V(a) > V(sense) makes the amplifier pull vg down, the

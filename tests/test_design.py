@@ -115,3 +115,13 @@ def test_geometry_is_the_circuits():
     assert widths == {d.W_UM}
     assert lengths == {d.L_UNIT_UM: d.N_LEVEL_STRING + d.N_LEVEL_SHUNT,
                        d.L_BODY_UM: d.N_BASE_BODIES, d.L_BASE_X_UM: 1}
+
+
+def test_filter_resistor_and_thevenin_by_hand():
+    # out_filter: 3 bodies of 961.3 um: 3 * (260 * 961.3 / 1.012 + 2 * 35) = 741132.9 Ohm
+    assert d.r_f() == pytest.approx(741132.9, abs=0.5)
+    # the tap's source resistance: R_tap(L) + the tree's 18 kOhm; rises with the level code
+    assert d.r_thevenin(32) == pytest.approx(d.r_tap(32) + 18e3)
+    assert d.r_thevenin(33) - d.r_thevenin(32) == pytest.approx(d.r_step())
+    # the share that SpiceTester.chopped uses: R_th / R_f ~ 0.225 at mid code
+    assert 0.2 < d.r_thevenin(32) / d.r_f() < 0.25

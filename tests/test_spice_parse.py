@@ -1,5 +1,7 @@
 """The transistor tester's own parsing (no simulation)."""
 
+import math
+
 import pytest
 
 from trim.spice import SimulationError, code_params, parse_value
@@ -25,3 +27,100 @@ def test_parse_value_takes_the_last_number():
 def test_parse_value_refuses_garbled(lines):
     with pytest.raises(SimulationError):
         parse_value(lines, "v(vref)")
+
+
+# ------------------------------------------------------------------ dc sweeps and rawfiles
+
+from trim.spice import read_raw, temperature_plan  # noqa: E402
+
+RAW = """Title: t
+Date: x
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttemp-sweep\ttemp-sweep
+\t1\tv(vref)\tvoltage
+\t2\tv(xdut.d)\tvoltage
+Values:
+ 0\t2.700000000000000e+01
+\t5.990000000000000e-01
+\t7.000000000000000e-01
+ 1\t2.800000000000000e+01
+\t5.980000000000000e-01
+\t7.100000000000000e-01
+"""
+
+
+def test_read_raw_known_answer(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_text(RAW)
+    names, rows = read_raw(path)
+    assert names == ["temp-sweep", "v(vref)", "v(xdut.d)"]
+    assert rows == [[27.0, 0.599, 0.7], [28.0, 0.598, 0.71]]
+
+
+@pytest.mark.parametrize("text", [
+    RAW.replace("No. Points: 2", "No. Points: 3"),          # fewer values than it says
+    RAW.replace("5.980000000000000e-01", "nan"),            # not a number
+    RAW.replace("Values:", "Valuez:"),                      # garbled
+    "",                                                      # empty
+])
+def test_read_raw_refuses_garbled(tmp_path, text):
+    path = tmp_path / "b.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        read_raw(path)
+
+
+def test_read_raw_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        read_raw(tmp_path / "none.raw")
+
+
+def test_temperature_plan_walks_out_from_the_corner():
+    grid = [float(t) for t in range(-40, 106, 5)]
+    assert temperature_plan(27.0, grid + [20.0, 60.0]) == [(27.0, -40.0, -1.0), (27.0, 105.0, 1.0)]
+    # unequal temperatures in both orders give the same plan
+    assert temperature_plan(27.0, [60.0, 20.0]) == temperature_plan(27.0, [20.0, 60.0]) == [(27.0, 20.0, -1.0), (27.0, 60.0, 1.0)]
+    assert temperature_plan(-40.0, [60.0, 20.0]) == [(-40.0, 60.0, 1.0)]
+    assert temperature_plan(105.0, [-40.0, 20.0]) == [(105.0, -40.0, -1.0)]
+    assert temperature_plan(27.0, [27.0]) == [(27.0, 27.0, 1.0)]
+
+
+def test_temperature_plan_refuses_a_temperature_off_the_grid():
+    with pytest.raises(ValueError):
+        temperature_plan(27.0, [20.5])
+
+
+# ------------------------------------------------------------------ the filter's lag
+
+from trim.spice import filter_settled  # noqa: E402
+
+
+def _window_means(v_source, v_start, r_th, r_f, c, t0, t1):
+    """Exact window means of vref and tap for a step of the source through r_th + r_f into c."""
+    tau = (r_th + r_f) * c
+    gap = v_source - v_start
+    decay = tau * (math.exp(-t0 / tau) - math.exp(-t1 / tau)) / (t1 - t0)  # mean of e^(-t/tau)
+    vref = v_source - gap * decay
+    tap = vref + r_f / (r_th + r_f) * gap * decay  # tap - vref = R_f C dvref/dt
+    return vref, tap
+
+
+@pytest.mark.parametrize("v_source, v_start", [(0.6006, 0.5994), (0.5994, 0.6006)])  # both signs
+def test_filter_settled_recovers_the_source_level(v_source, v_start):
+    r_th, r_f, c = 167e3, 741e3, 9.5e-12
+    vref, tap = _window_means(v_source, v_start, r_th, r_f, c, 12e-6, 17e-6)
+    assert abs(vref - v_source) > 0.1e-3  # the window alone is far from settled
+    assert filter_settled(vref, tap, r_th, r_f) == pytest.approx(v_source, abs=1e-9)
+    # leaving out R_th (a factor of 1.225 on the correction) misses by > 20 uV
+    assert abs(filter_settled(vref, tap, 0.0, r_f) - v_source) > 20e-6
+
+
+@pytest.mark.parametrize("args", [(0.6, float("nan"), 1e5, 7e5), (0.6, 0.6, 1e5, 0.0), (0.6, None, 1e5, 7e5),
+                                  (0.6, 0.6, -1.0, 7e5), ("0.6", 0.6, 1e5, 7e5)])
+def test_filter_settled_refuses_garbled(args):
+    with pytest.raises(ValueError):
+        filter_settled(*args)

@@ -37,6 +37,10 @@ SECTIONS = ((5, 3), (10, 5))   # t0..t5 (steps R_u*3/8), t5..t15 (steps R_u/3)
 N_LEVEL_STRING = 64    # level DAC: 64 units, taps b0..b63, top b64 = out
 N_LEVEL_SHUNT = 6      # shunt across the 64-unit string
 
+L_RF_UM = 961.3        # out_filter: R_f, three bodies of this length (circuits/out_filter.sp)
+N_RF_BODIES = 3
+R_TREE_OHM = 18e3      # level DAC tree: six pass gates of ~3 kOhm in series (circuits/level_dac.sp)
+
 SLOPE_MID = 8
 LEVEL_MID = 32
 N_SLOPE = 16
@@ -120,6 +124,18 @@ def r_tap(level_code, temp_c=27.0, rsh=RSH):
     (the tree carries no DC; the tap sits L steps up the shunted string, above R_base)."""
     lv = _check_code(level_code, N_LEVEL)
     return r_base(temp_c, rsh) + lv * r_step(temp_c, rsh)
+
+
+def r_f(temp_c=27.0, rsh=RSH):
+    """The output filter's series resistor (circuits/out_filter.sp)."""
+    return N_RF_BODIES * rppd(W_UM, L_RF_UM, temp_c, rsh)
+
+
+def r_thevenin(level_code, temp_c=27.0, rsh=RSH):
+    """Source resistance that the filter sees at the tap: R_tap(L) (the mirror above the
+    string is a current source) plus the tree's on-resistance (an estimate: it enters only
+    as a 2 % share of the filter's time constant)."""
+    return r_tap(level_code, temp_c, rsh) + R_TREE_OHM
 
 
 def r_out_total(temp_c=27.0, rsh=RSH):

@@ -27,3 +27,21 @@ operating point was not traced further (it follows the kit's OSDI devices; `rese
 - `reset` before every further analysis that needs its own operating point.
 With these, loop, psrr and noise converge at tt in both static phases (phase 1 of loop by
 the 100 us transient op). Corners other than tt still need their own hints (see the report).
+
+**Later (chop and trim).** The hint moved into `benches/fixture.sp`, which chop, psrr, noise
+and the trim tester share. Timed on chop at tt: dynamic and true gmin stepping failed every
+time and took about 40 s an operating point; source stepping or the transient op then found
+it. `optran 1 0 1 100n 100u 0` (gmin stepping skipped) brought the two static phases of chop
+from about 120 s to 35 s, with the same static outputs (0.599003 V, 0.599029 V).
+
+**Then at the corners (chop).** At slow_cold and fast_hot, Newton from the hint failed,
+source stepping failed, and the transient op that followed stopped with "timestep too small"
+(trouble with Q1; singular-matrix warnings at inner nodes of the dummy HBTs, which went away
+neither with rshunt = 1e12 nor with the dummies removed). A transient op with 100 ns steps
+failed the same way. What worked at all three corners: `optran 0 0 0 10n 100u 0`, ngspice's
+transient op alone (no Newton, gmin or source stepping before it), 100 µs from the hint in
+10 ns steps: slow_cold vref 0.600737 V, fast_hot 0.595854 V, tt 0.599013 V (within 10 µV of
+the Newton solution), 20–125 s an operating point depending on the machine's load. A Newton
+attempt first (itl1 = 1000) cost 45 s when it failed and left the transient op after it
+stalled, so it is skipped. The whole-circuit decks (chop, psrr, noise, loop) and the trim
+tester use this recipe.
