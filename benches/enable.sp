@@ -10,10 +10,10 @@ enable: whole bgr at full supply, en rising and falling, clk running
 *    1% of vfinal_v (130 us, the record length with en high, if vref is not within 1% just
 *    before en falls, never came within 1%, or the static solution is not conducting); en
 *    falls at 150 us; power-down current again over 162..170 us, and vref 20 us after en
-*    falls (no pull-down, DR7: it decays through R_f and R_tap). Steps of at most 10 ns. ipd_na is the larger of the
-*    two windows' supply current (whole clock periods), from the transient: a failed op
-*    becomes a transient one and leaves latches metastable. The clock keeps running with en
-*    low, so ipd_na includes the clock input's switching charge.
+*    falls (no pull-down, DR7: it decays through R_f and R_tap). Steps of at most 10 ns.
+*    ipd_na is the larger of the two windows' supply current (whole clock periods), from the
+*    transient: a failed op becomes a transient one and leaves latches metastable. The clock
+*    keeps running with en low, so ipd_na includes the clock input's switching charge.
 .include ../circuits/amp.sp
 .include ../circuits/bgr.sp
 
@@ -37,8 +37,11 @@ rs3 vdd slp3 1k
 rs2 0 slp2 1k
 rs1 0 slp1 1k
 rs0 0 slp0 1k
-* clock: 0/1 pattern times the supply, 5 ns edges, 1 kOhm; held at ph for the static solutions
-vpat pat 0 pulse({stat*ph} {stat*ph + 1 - stat} 0.25u 5n 5n 495n 1u)
+* clock: 0/1 pattern times the supply, 5 ns edges, 1 kOhm; held at ph for the static solutions.
+* The pattern carries an extra breakpoint 20 ns before each edge, so that no long step runs
+* into an edge (docs/notes/305: xq1 stopped the record on an edge at fast_hot without it)
+vpat pat 0 pwl(0 {stat*ph} 0.23u {stat*ph} 0.25u {stat*ph} 0.255u {stat*ph + 1 - stat}
++ 0.73u {stat*ph + 1 - stat} 0.75u {stat*ph + 1 - stat} 0.755u {stat*ph} 1u {stat*ph}) r=0
 bclk clks 0 v = v(pat)*v(vdd)
 rclk clks clk 1k
 * the load: 2 pF of MIM (1.5 fF/um^2)

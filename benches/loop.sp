@@ -166,10 +166,11 @@ xcw_tap tap vss cparasitic c=10f
 .endif
 .endif
 .control
-* operating point: ngspice's transient op alone, 100 us from the nodeset in 10 ns steps (ten
-* filter time constants); Newton, gmin and source stepping are skipped: at slow_cold and
-* fast_hot they failed, and the transient op after them stalled (docs/notes/201)
-optran 0 0 0 10n 100u 0
+* operating point: Newton from the nodeset (it converges at slow_cold), then ngspice's transient
+* op, 100 us from the nodeset in 10 ns steps (ten filter time constants; tt and fast_hot); gmin
+* and source stepping are skipped: at slow_cold and fast_hot they failed, and the transient op
+* after them stalled (docs/notes/201, 205)
+optran 1 0 0 10n 100u 0
 ac dec 20 1 100meg
 let t = -v(vga)/v(vg)
 let tdb = db(t)
@@ -186,7 +187,7 @@ echo "gain_db = $&gain_db"
 * reset: a fresh start (a second operating point after the first one diverges to nan with
 * the kit's OSDI devices)
 reset
-optran 0 0 0 10n 100u 0
+optran 1 0 0 10n 100u 0
 op
 let vvg = v(vg)
 let vvga = v(vga)

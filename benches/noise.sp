@@ -16,10 +16,11 @@ noise: output noise of bgr at 100 kHz, static chopper phase {phase} (.noise esti
 * the lone rppd for the noise check: w=1u l=384.4u, 260 Ohm/sq * 384.4 + 2 * 35 Ohm = 100 kOhm
 xrtest rt 0 0 rppd w=1u l=384.4u b=0
 .control
-* operating point: ngspice's transient op alone, 100 us from the nodeset in 10 ns steps (ten
-* filter time constants); Newton, gmin and source stepping are skipped: at slow_cold and
-* fast_hot they failed, and the transient op after them stalled (docs/notes/201)
-optran 0 0 0 10n 100u 0
+* operating point: Newton from the nodeset (it converges at slow_cold), then ngspice's transient
+* op, 100 us from the nodeset in 10 ns steps (ten filter time constants; tt and fast_hot); gmin
+* and source stepping are skipped: at slow_cold and fast_hot they failed, and the transient op
+* after them stalled (docs/notes/201, 205)
+optran 1 0 0 10n 100u 0
 alter vsup acmag=1
 * 100 Hz .. 100 kHz, 10 points a decade: the last point is 100 kHz, the 21st is 1 kHz
 noise v(vref) vsup dec 10 100 100k 1
@@ -35,7 +36,7 @@ echo "vn1k_nv = $&vn1k_nv"
 echo "check: frequencies $&f100k and $&f1k Hz"
 * the rppd check: one point at 1 kHz (reset: a fresh start for the second operating point)
 reset
-optran 0 0 0 10n 100u 0
+optran 1 0 0 10n 100u 0
 alter vsup acmag=1
 noise v(rt) vsup dec 1 1k 1k 1
 setplot noise3

@@ -9,10 +9,11 @@ psrr: supply rejection of bgr at 10 kHz, .ac on vdd, static chopper phase {phase
 * the static phase (overrides the fixture's ph = 0: the last .param wins)
 .param ph={phase}
 .control
-* operating point: ngspice's transient op alone, 100 us from the nodeset in 10 ns steps (ten
-* filter time constants); Newton, gmin and source stepping are skipped: at slow_cold and
-* fast_hot they failed, and the transient op after them stalled (docs/notes/201)
-optran 0 0 0 10n 100u 0
+* operating point: Newton from the nodeset (it converges at slow_cold), then ngspice's transient
+* op, 100 us from the nodeset in 10 ns steps (ten filter time constants; tt and fast_hot); gmin
+* and source stepping are skipped: at slow_cold and fast_hot they failed, and the transient op
+* after them stalled (docs/notes/201, 205)
+optran 1 0 0 10n 100u 0
 op
 let vvref = v(vref)
 let vvg = v(xdut.vg)
@@ -23,7 +24,7 @@ echo "vdc_mv = $&vdc"
 * a fresh start for the next analysis (a second operating point after the first one
 * diverges to nan with the kit's OSDI devices; reset avoids it)
 reset
-optran 0 0 0 10n 100u 0
+optran 1 0 0 10n 100u 0
 alter vsup acmag=1
 ac dec 20 10 10meg
 let rej = -db(v(vref)/v(vdd))

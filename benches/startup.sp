@@ -14,8 +14,9 @@ startup: whole bgr, supply ramp 0 -> {vdd} in {tramp}, en riding the supply, clk
 *    of vfinal_v. If the record does not end within 1% of it (a core stuck in a wrong state),
 *    or vref never came within 1%, tsettle_us is the record length after the ramp (130 us),
 *    so the row fails. Steps of at most 10 ns (see the options below); only vref and the
-*    detector's k are saved. release_us: the detector's last release (k falling through 1 V)
-*    after the ramp's end.
+*    detector's k are saved. release_us: the time from the ramp's end to the detector's last
+*    release (the last sample with k above 1 V); minus the ramp time when k never rose above
+*    1 V (the detector released before the supply could lift k that far).
 .include ../circuits/amp.sp
 .include ../circuits/bgr.sp
 

@@ -2,8 +2,8 @@
 * Folded cascode first stage around amp_front (chopped pair, output and load choppers),
 * PMOS common-source second stage with a cascoded NMOS sink, Miller Cc + Rz. vg rises when
 * inp > inn. The inn input (node A) passes an always-on replica of the slope tree and an rppd
-* equal to the tap's Thevenin resistance, so both chopper inputs see the same source R and C
-* (DR4). Currents (tt): tail 10 uA, two load branches 2.5 uA each, output stage 8 uA: 23 uA.
+* that balances the two chopper inputs' source impedance (sized from chop runs, see below;
+* DR4). Currents (tt): tail 10 uA, two load branches 2.5 uA each, output stage 8 uA: 23 uA.
 * en low: the bias block has taken every gate to its rail (all currents off); here vg and x
 * are pulled to vdd, so the mirror and the output stage are off.
 *
@@ -12,11 +12,13 @@
 .subckt amp inp inn vg en p1 p1b p2 p2b p1m p1mb p2m p2mb pbias pcas nbias ncas vdd vss
 
 * ---- A-input replica of the sense path (DR4)
-* rppd w=1u l=64u: 260 Ohm/sq * 64 + 2 ends * 35 Ohm = 16.7 kOhm. The mid-code tap t8 sees
-* (R(t8->qb) 21.7k + r_e(Q2) ~10k) || (R(d->t8) 6.1k + R2b 129.5k) ~ 25.7 kOhm; node A sees
-* r_e(Q1) || R2a ~ 8.9 kOhm; the replica makes up the ~17 kOhm difference. Width 1 um, the
-* width of every core resistor (core_res.sp)
-xrrep inn ra vss rppd w=1u l=64u b=0
+* rppd w=1u l=42u: 260 Ohm/sq * 42 + 2 ends * 35 Ohm = 11.0 kOhm. By hand, the mid-code tap t8
+* sees (R(t8->qb) 21.7k + r_e(Q2) ~10k) || (R(d->t8) 6.1k + R2b 129.5k) ~ 25.7 kOhm and node A
+* r_e(Q1) || R2a ~ 8.9 kOhm (difference ~17 kOhm), but the input chopper's charge also sees
+* the nodes' capacitances: chop at tt, mid codes, gave vos_uv -18, +42, +169 with l = 32, 64,
+* 128 um (~7 uV per kOhm) and +0.1 with l = 42 um (docs/notes/204). Width 1 um, the width of
+* every core resistor (core_res.sp)
+xrrep inn ra vss rppd w=1u l=42u b=0
 * 4 series pass gates, gates at vdd: the agreed slope-tree size (w=1u l=0.45u), always on
 xtr1 ra vdd rb vss sg13_hv_nmos w=1u l=0.45u ng=1
 xtr2 rb vdd rc vss sg13_hv_nmos w=1u l=0.45u ng=1

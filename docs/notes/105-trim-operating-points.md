@@ -45,3 +45,8 @@ of the whole circuit is unreliable away from the temperature the hint was taken 
 A fresh operating point also reads about 24 µV above the same point reached by continuation
 (60 °C: 0.598941 V against 0.598918 V); each sweep's first point carries this, which at
 slow_cold and fast_hot is an end of the box (≤ 0.3 ppm/°C).
+
+**Open.** The power-up seed itself (`uic`, all nodes at 0) stopped now and then at 0.1 ns
+('timestep too small', node vdd) at slow_cold and fast_hot; the tester then tries it once
+more without `uic` (an operating point with the supply at 0), which has not been run yet.
+At tt, seed, sweeps and transients ran to the end (build/h3/mm, nominal and sample 1).

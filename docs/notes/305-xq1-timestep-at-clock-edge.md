@@ -20,6 +20,10 @@ to 33-60 us at tt, each changing one setting:
 | gear | 1e-4 | 10 ns | rshunt 1e14, itl1 1000 | ran to 60 us |
 | gear | 1e-4 | 50 / 100 ns | same, plus a clock breakpoint 20 ns before each edge | ran to 60 us |
 
+With the 10 ns settings the whole benches ran at tt and fast_hot (startup, 10 us ramp) and at
+tt (enable), but enable at fast_hot stopped at xq1 at 27.75 us (7.75 us after en rose, a
+clock edge); with the extra breakpoint 20 ns before each clock edge as well, it ran through.
+
 A smooth clock without breakpoints (tanh edges) with steps of up to 20 or 50 ns stopped at
 xq1 during the supply ramp. The transient op of a static phase (full supply at t = 0 from a
 cold start) also stopped at xq1 (tt phase 1; chop at slow_cold and fast_hot).
@@ -29,9 +33,9 @@ xq1 when a long step meets a sudden short one (a breakpoint) while the choppers 
 circuit is at rest there. Not a start-up or zero-current event.
 
 **Fix (benches).** startup and enable: gear, reltol 1e-4, steps of at most 10 ns while the
-clock runs, rshunt 1e14 and itl1 1000 (the settings of benches/chop.sp); static solutions as
-power-up transients without a clock (steps up to 1 us, no failure seen). Cost: ~13 us of
-record a minute on one thread (note 306).
+clock runs, rshunt 1e14 and itl1 1000; enable also puts a breakpoint 20 ns before each clock
+edge. Static solutions are power-up transients without a clock, steps of at most 50 ns (with
+1 us, xq1 stopped the ramp at slow_cold). Cost: note 306.
 
 **Chop as well.** The chop bench at tt, started from the transient op (note 201), stopped the
 same way at 34.75 µs with gear; with trapezoidal integration (reltol 1e-4) it ran to 40 µs with

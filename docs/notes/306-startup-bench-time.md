@@ -14,5 +14,10 @@ record at xq1 (note 305), so the step could not be relaxed.
 high), 120 us each with steps of up to 1 us (nothing switches): under a minute for both;
 final = their mean. Record: ramp + 130 us (was + 300 us), only vref and the detector's k
 saved; the 1% band is read with vector arithmetic, not meas (a meas that finds no crossing
-voids the run). See the report for the measured run times: the 200 us ramp stays the
-longest run (330 us of clocked record).
+voids the run).
+
+**Still too slow.** Measured on one thread, with 6-10 other simulations on the 8 cores:
+startup with the 10 us ramp 643 s at tt and 689 s at fast_hot; enable (170 us record) 668 s
+at tt and 728 s at fast_hot, and at slow_cold over 30 minutes (stopped by the runner's
+limit). The clocked record costs several times more at slow_cold, and the 200 us ramp
+(330 us of record) was not run to its end. Steps cannot be relaxed (note 305).
