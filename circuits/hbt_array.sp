@@ -19,16 +19,16 @@
 * docs/notes/101-hbt-selft.md for the figures measured with and without it.
 .subckt hbt_array qa qb vss
 * Q1: the 1x diode, centre of the 3 x 3 block (unit emitter, reasons above)
-xq1  qa qa vss vss npn13G2 Nx=1 selft=0
+xq1  qa qa vss vss npn13G2 Nx=1
 * Q2: eight unit diodes in parallel around Q1, each its own instance (own mismatch draw)
-xq2a qb qb vss vss npn13G2 Nx=1 selft=0
-xq2b qb qb vss vss npn13G2 Nx=1 selft=0
-xq2c qb qb vss vss npn13G2 Nx=1 selft=0
-xq2d qb qb vss vss npn13G2 Nx=1 selft=0
-xq2e qb qb vss vss npn13G2 Nx=1 selft=0
-xq2f qb qb vss vss npn13G2 Nx=1 selft=0
-xq2g qb qb vss vss npn13G2 Nx=1 selft=0
-xq2h qb qb vss vss npn13G2 Nx=1 selft=0
+xq2a qb qb vss vss npn13G2 Nx=1
+xq2b qb qb vss vss npn13G2 Nx=1
+xq2c qb qb vss vss npn13G2 Nx=1
+xq2d qb qb vss vss npn13G2 Nx=1
+xq2e qb qb vss vss npn13G2 Nx=1
+xq2f qb qb vss vss npn13G2 Nx=1
+xq2g qb qb vss vss npn13G2 Nx=1
+xq2h qb qb vss vss npn13G2 Nx=1
 * ring of 16 dummies round the 3 x 3 block (5 x 5 outline): same unit, every terminal at vss
 * so they carry no current; they give the outer Q2 units the same surroundings as Q1
 xd01 vss vss vss vss npn13G2 Nx=1 selft=0
