@@ -102,7 +102,7 @@ alterparam ck = 1
 reset
 save vref xdut.xsu.k
 let tend = $trs + 130u
-tran 2n $&tend 0 50n
+tran 2n $&tend 0 10n
 let tr = $trs
 let vfin = $vfs
 let vdc = $vdcs

@@ -13,22 +13,22 @@
 * with sigma = 10 %, and copies made with m would share one draw.
 *
 * selft = 0 on every instance: the kit's self-heating network (RTH ~ 11 kK/W at Nx = 1)
-* adds a thermal node per device, and ngspice's operating point stalls on it at zero current
-* and at -40 C. The heating it models here is ~2 uW x 11 kK/W ~ 0.02 K in Q1 (about 25 uV of
-* V_BE, 1/8 of that in each Q2 unit), a constant that the level trim absorbs; see
-* docs/notes/101-hbt-selft.md for the figures measured with and without it.
+* adds a thermal node per device; the heating it models here is ~2 uW x 11 kK/W ~ 0.02 K in Q1
+* (about 25 uV of V_BE, 1/8 of that in each Q2 unit), a constant that the level trim absorbs
+* (docs/notes/101). With the kit's default (selft = 1) the whole-circuit runs stopped at the
+* HBTs far more often ("timestep too small", docs/notes/107), so it stays off.
 .subckt hbt_array qa qb vss
 * Q1: the 1x diode, centre of the 3 x 3 block (unit emitter, reasons above)
-xq1  qa qa vss vss npn13G2 Nx=1
+xq1  qa qa vss vss npn13G2 Nx=1 selft=0
 * Q2: eight unit diodes in parallel around Q1, each its own instance (own mismatch draw)
-xq2a qb qb vss vss npn13G2 Nx=1
-xq2b qb qb vss vss npn13G2 Nx=1
-xq2c qb qb vss vss npn13G2 Nx=1
-xq2d qb qb vss vss npn13G2 Nx=1
-xq2e qb qb vss vss npn13G2 Nx=1
-xq2f qb qb vss vss npn13G2 Nx=1
-xq2g qb qb vss vss npn13G2 Nx=1
-xq2h qb qb vss vss npn13G2 Nx=1
+xq2a qb qb vss vss npn13G2 Nx=1 selft=0
+xq2b qb qb vss vss npn13G2 Nx=1 selft=0
+xq2c qb qb vss vss npn13G2 Nx=1 selft=0
+xq2d qb qb vss vss npn13G2 Nx=1 selft=0
+xq2e qb qb vss vss npn13G2 Nx=1 selft=0
+xq2f qb qb vss vss npn13G2 Nx=1 selft=0
+xq2g qb qb vss vss npn13G2 Nx=1 selft=0
+xq2h qb qb vss vss npn13G2 Nx=1 selft=0
 * ring of 16 dummies round the 3 x 3 block (5 x 5 outline): same unit, every terminal at vss
 * so they carry no current; they give the outer Q2 units the same surroundings as Q1
 xd01 vss vss vss vss npn13G2 Nx=1 selft=0
