@@ -30,7 +30,31 @@ slp1 slp0 vref`. The datasheet is [docs/datasheet.md](docs/datasheet.md).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the **schematic** (no layout is extracted yet). Runs: **CI** = `signoff run
+signoff/bgr.toml` in `.ci/run` (its table: `build/signoff/bgr/spec/table.md`); **H** = single
+runs `signoff sim signoff/bgr.toml BENCH --corner C` made while designing (named in
+docs/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
+
+| row (limit) | tt | slow_cold | fast_hot | run | stands |
+|---|---|---|---|---|---|
+| vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5994 V | 0.6012 V | 0.5962 V | CI chop | met |
+| residual offset vos (±150 µV) | 0.09 µV | 9.0 µV | −33.5 µV | CI chop | met |
+| output before trim, 10 seeds at tt (no row; level trim ±16 mV) | 0.5826 … 0.6158 V | | | CI chop | — |
+| residual offset, 10 seeds at tt (±150 µV) | −36.5 … +38.7 µV | | | CI chop | met |
+| ripple, 10 seeds at tt (1 mV p-p) | 0.008 … 0.112 mV | | | CI chop | met |
+| ripple, 2 pF (1 mV p-p) | 0.0016 mV | 0.0019 mV | 0.0012 mV | CI chop | met |
+| supply current, clocks included (110 µA, tt) | 52.3 µA | 43.0 µA | 66.0 µA | CI chop | met |
+| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | H loop (ugf 103 / 112 / 124 kHz) | met |
+| supply rejection at 10 kHz, both phases (50 dB) | 67.1 dB | 71.6 dB | 66.1 dB | CI psrr (fast_hot: H psrr) | met |
+| output noise at 100 kHz, .noise estimate (250 nV/√Hz, stretch) | 66.5 | 48.1 | 81.7 nV/√Hz | H noise | met |
+| non-overlap gap (3 ns) / make-before-break overlap | 10.7 / 10.7 ns | 9.9 / 9.9 ns | 12.0 / 12.0 ns | H clkgen | met |
+| start-up after a 10 µs ramp (100 µs) | 40.5 µs | over 30 min a run | 29.5 µs | H startup | pending |
+| drift after trim, box (30 ppm/°C) | 9.6 | stops | 14.7 | CI trim | pending |
+| drift after trim, seeds that ran (30 ppm/°C) | 10.3 … 21.6 (5 of 6) | stops | 15.7 … 19.3 (3 of 6) | CI trim | pending |
+| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.39 / +0.28 mV | stops | +0.51 / +0.11 mV | CI trim | pending |
+| trimmed error at 20 °C, seeds that ran (±1 mV) | +0.05 … +0.64 mV | stops | +0.52 … +1.24 mV | CI trim | pending |
+| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.38 mV | stops | 0.44 mV | CI trim | pending |
+| model agreement (0.6 mV) | — | — | — | model not built | pending |
 
 ## Set-up
 
@@ -41,7 +65,9 @@ and the `signoff` command):
     make test          # the project's tests: python3 -m pytest -q tests
 
 `make BENCH CORNER=slow_cold` runs any other bench at one corner (`make help` lists them);
-`bash .ci/run` is the whole of CI.
+`bash .ci/run` is the whole of CI: it installs what it uses, runs `make test`, runs `signoff run`
+on every configuration in `signoff/`, prints `signoff/pending` and its own wall time
+(CI_WALL_TIME).
 
 ## Sign-off
 
@@ -61,4 +87,5 @@ list of what is not met or not yet built, which CI prints.
 | `trim/` | the production procedure: `procedure.py`, `design.py` (resistor geometry with end terms), `known.py` (known-answer part), `spice.py` (transistor tester), `ate.py` (ATE stub) |
 | `signoff/` | `bgr.toml` (configuration), `bgr.limits.toml` (locked rows), `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted faults |
-| `docs/` | datasheet, design review, design notes (`docs/notes/`) |
+| `docs/` | datasheet, the review table DR1–DR11 (`design-review.md`), design notes (`docs/notes/`: each failure met, with cause and fix) |
+| `doc/` | `design_review.rst`: cases of a later reading of the plan, and what was done |
