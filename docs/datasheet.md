@@ -45,11 +45,11 @@ docs/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
 | ripple, 10 seeds at tt (1 mV p-p) | 0.008 … 0.112 mV | | | CI chop | met |
 | ripple, 2 pF (1 mV p-p) | 0.0016 mV | 0.0019 mV | 0.0012 mV | CI chop | met |
 | supply current, clocks included (110 µA, tt) | 52.3 µA | 43.0 µA | 66.0 µA | CI chop | met |
-| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | H loop (ugf 103 / 112 / 124 kHz) | met |
-| supply rejection at 10 kHz, both phases (50 dB) | 67.1 dB | 71.6 dB | 66.1 dB | CI psrr (fast_hot: H psrr) | met |
-| output noise at 100 kHz, .noise estimate (250 nV/√Hz, stretch) | 66.5 | 48.1 | 81.7 nV/√Hz | H noise | met |
-| non-overlap gap (3 ns) / make-before-break overlap | 10.7 / 10.7 ns | 9.9 / 9.9 ns | 12.0 / 12.0 ns | H clkgen | met |
-| start-up after a 10 µs ramp (100 µs) | 40.5 µs | over 30 min a run | 29.5 µs | H startup | pending |
+| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | CI loop (ugf 103 / 112 / 124 kHz: H loop) | met |
+| supply rejection at 10 kHz, both phases (50 dB) | 67.0 dB | 71.6 dB | 66.5 dB | CI psrr | met |
+| output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 66.0 | 47.7 | 81.1 nV/√Hz | CI noise | met |
+| non-overlap gap (3 ns) / make-before-break overlap | 10.7 / 10.7 ns | 9.9 / 9.9 ns | 12.0 / 12.0 ns | CI clkgen | met |
+| start-up after a 10 µs ramp (100 µs) | 40.9 µs | over 30 min a run | 29.5 µs (H); stopped at an HBT in CI | CI startup, H startup | pending |
 | drift after trim, box (30 ppm/°C) | 9.6 | stops | 14.7 | CI trim | pending |
 | drift after trim, seeds that ran (30 ppm/°C) | 10.3 … 21.6 (5 of 6) | stops | 15.7 … 19.3 (3 of 6) | CI trim | pending |
 | trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.39 / +0.28 mV | stops | +0.51 / +0.11 mV | CI trim | pending |
