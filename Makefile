@@ -1,29 +1,53 @@
-# bgr: make targets. One bench at one corner while designing (CORNER=tt by default), the
-# tests, and the sign-off. Every target simulates through `signoff sim`, which supplies the
-# kit's models, the corner and the cells (signoff/bgr.toml).
+# bgr make targets
 CONFIG  ?= signoff/bgr.toml
 CORNER  ?= tt
 SAMPLES ?= 0
-PYTHON  ?= python3
-BENCHES := chop trim startup psrr loop noise clkgen vbe slope_tree enable amp_ol
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := hbt_array core_res amp_front
+BENCHES := chop chop_at trim startup startup_held psrr loop noise clkgen vbe slope_tree enable det
 
-.PHONY: help test signoff sim $(BENCHES)
+.PHONY: help test layout rules signoff hint $(BENCHES)
 
 help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
-	@echo "make test            the project's tests (pytest)"
-	@echo "make signoff         signoff run on every configuration in signoff/"
+	@echo "make test            the project's tests, in a virtual environment under build/"
+	@echo "make layout          the drawn parts' GDS under build/layout/ (Magic)"
+	@echo "make rules           the project's own check of LU.b and wide-metal spacing on them"
+	@echo "make signoff         layout, then signoff run on every configuration in signoff/"
+	@echo "make hint            rewrite the operating-point hint in benches/fixture.sp"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
-	@echo "                    (SAMPLES=0, the default, leaves the mismatch rows out)"
 
-test:
+# set up the test environment
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
+	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check numpy
+	$(PYTHON) -c "import klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check klayout
+
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# draw the core's parts
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+rules: layout $(PYTHON)
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)
+
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit $$?; \
 	done
+
+hint:
+	python3 benches/hint.py
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT))

@@ -1,36 +1,42 @@
 psrr: supply rejection of bgr at 10 kHz, .ac on vdd, static chopper phase {phase}
-* The whole circuit (fixture.sp: every pin through a source resistance, 2 pF of MIM on vref)
-* held in one static chopper phase (clk low = phase 0, high = phase 1), mid codes. The
-* supply source gets 1 V of AC; psrr_db = -20 log10 |v(vref)/v(vdd)| at 10 kHz (positive dB
-* of rejection). Also printed: the rejection at 100 Hz and 100 kHz, and the operating point.
 .include ../circuits/amp.sp
+.include ../circuits/bgr_core.sp
 .include ../circuits/bgr.sp
 .include fixture.sp
-* the static phase (overrides the fixture's ph = 0: the last .param wins)
+xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 .param ph={phase}
+.csparam phase={phase}
+
 .control
-* operating point: Newton from the nodeset (it converges at slow_cold), then ngspice's transient
-* op, 100 us from the nodeset in 10 ns steps (ten filter time constants; tt and fast_hot); gmin
-* and source stepping are skipped: at slow_cold and fast_hot they failed, and the transient op
-* after them stalled (docs/notes/201, 205)
-optran 1 0 0 10n 100u 0
+* solve the static phase from the hint and check it
+optran 1 0 0 50n 100u 0
 op
+let reached = v(xdut.xcore.p2) gt v(vdd)/2
 let vvref = v(vref)
-let vvg = v(xdut.vg)
-let vdc = (v(xdut.d) - v(xdut.qb))*1000
+let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000
+echo "phase = $&reached"
 echo "vref_op = $&vvref"
-echo "vg_op = $&vvg"
 echo "vdc_mv = $&vdc"
-* a fresh start for the next analysis (a second operating point after the first one
-* diverges to nan with the kit's OSDI devices; reset avoids it)
+set bad = 0
+if ( reached ne phase | vdc < 20 )
+  echo "error: static phase $&phase not reached or core dead"
+  set bad = 1
+end
+
+* sweep the supply's AC from a fresh operating point
+* A second operating point after the first one diverges to nan with the kit's OSDI devices;
+* reset avoids it.
 reset
-optran 1 0 0 10n 100u 0
+optran 1 0 0 50n 100u 0
 alter vsup acmag=1
-ac dec 20 10 10meg
+ac dec 10 10 10meg
 let rej = -db(v(vref)/v(vdd))
 meas ac psrr_db find rej at=10k
 meas ac psrr100_db find rej at=100
 meas ac psrr100k_db find rej at=100k
+if ( $bad > 0 )
+  let psrr_db = -1
+end
 echo "psrr_db = $&psrr_db"
 echo "psrr_lf_db = $&psrr100_db"
 echo "psrr_100k_db = $&psrr100k_db"

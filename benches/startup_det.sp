@@ -17,7 +17,7 @@ va as 0 0.7
 ra as a 10k
 vvg vgs 0 2.0
 rvg vgs vg 10k
-xdut en a d qb vg vdd 0 startup
+xdut en a d qb vg run vdd 0 startup
 .options reltol=1e-4
 .control
 save xdut.k

@@ -1,21 +1,4 @@
-"""trim: the production procedure against the transistors, then the drift sweep.
-
-Command bench (signoff runs it once for each corner and sample, in $SIGNOFF_DIR). One ngspice
-process for the whole sample (trim.spice.SpiceTester). Steps:
-1. the procedure (trim.procedure.trim) at 20 and 60 C, static-phase means, mid codes and
-   one other slope code, then verification of its codes. The tester measures each code's
-   static phases by dc temperature sweeps; the final codes are swept over -40..105 C at once,
-   so the verification at 20 and 60 C and the drift curve are one measurement;
-2. drift_ppm: box method of the mean of both static phases, -40..105 C in 5 C steps, at the
-   final codes (the sweep of step 1, not repeated);
-3. chopped transients with the final codes at 20 and 60 C: err20_mv, err60_mv (the trimmed
-   accuracy judged on the chopped output, not the static mean), and at -40 and 105 C:
-   chopdc_mv, the larger |chopped - static mean| (the static means of step 1).
-Figures: drift_ppm, err20_mv, err60_mv, chopdc_mv, trim_ok (1 = verified); and slope_code,
-level_code, predicted_drift_ppm, filter_lag_mv (the largest correction for the filter's lag
-in a chopped window, trim.spice.SpiceTester.chopped), static_s and chopped_s (seconds spent).
-Exits non-zero when a simulation fails.
-"""
+"""Trim bench: the production procedure against the transistors, then drift and chopped checks."""
 
 import os
 import pathlib
@@ -25,7 +8,7 @@ import time
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from trim import procedure  # noqa: E402
-from trim.spice import SpiceTester  # noqa: E402
+from tester import SpiceTester  # noqa: E402
 
 CHOP_TEMPS = (-40.0, 20.0, 60.0, 105.0)
 

@@ -16,7 +16,7 @@
 * sees (R(t8->qb) 21.7k + r_e(Q2) ~10k) || (R(d->t8) 6.1k + R2b 129.5k) ~ 25.7 kOhm and node A
 * r_e(Q1) || R2a ~ 8.9 kOhm (difference ~17 kOhm), but the input chopper's charge also sees
 * the nodes' capacitances: chop at tt, mid codes, gave vos_uv -18, +42, +169 with l = 32, 64,
-* 128 um (~7 uV per kOhm) and +0.1 with l = 42 um (docs/notes/204). Width 1 um, the width of
+* 128 um (~7 uV per kOhm) and +0.1 with l = 42 um (doc/notes/204). Width 1 um, the width of
 * every core resistor (core_res.sp)
 xrrep inn ra vss rppd w=1u l=42u b=0
 * 4 series pass gates, gates at vdd: the agreed slope-tree size (w=1u l=0.45u), always on
@@ -41,7 +41,7 @@ xmn2 f2 nbias vss vss sg13_hv_nmos w=15u l=4u ng=2
 * V(c1) - V(c2), and each chopper edge (the make-before-break overlap shorts c1 to c2, and f1/f2
 * swap between them) turns it into an input offset of ~33 uV per mV (amp_ol study, tt). Area
 * 144 um^2: sigma(Vth) 0.58 mV a device (4u x 1u gave 3.5 mV: a 125 uV sigma residual,
-* docs/notes/204-cascode-mismatch-residual.md)
+* doc/notes/204-cascode-mismatch-residual.md)
 xmc1 y ncas c1 vss sg13_hv_nmos w=24u l=6u ng=2
 xmc2 x ncas c2 vss sg13_hv_nmos w=24u l=6u ng=2
 
@@ -67,8 +67,8 @@ xmoc vg ncas os vss sg13_hv_nmos w=8u l=1u ng=1
 xmos os nbias vss vss sg13_hv_nmos w=16u l=4u ng=2
 
 * ---- Miller compensation x -> Rz -> Cc -> vg
-* Cc: cap_cmim 100u x 100u = 15 pF (<= 20 pF, DR10)
-xcc xz vg cap_cmim w=100u l=100u
+* Cc: cap_cmim 110u x 110u = 18 pF (<= 20 pF, DR10): crossover 98 kHz, under f_ch/5 at 500 kHz
+xcc xz vg cap_cmim w=110u l=110u
 * Rz: rppd w=1u l=80u = 20.9 kOhm, above 1/gm of the second stage: moves the RHP zero to the
 * left half plane
 xrz x xz vss rppd w=1u l=80u b=0

@@ -21,6 +21,13 @@
 * x), so x falls and the amplifier's output vg rises when ip > in.
 .subckt amp_front ip in s f1 f2 c1 c2 l1 l2 k1 k2 p1 p1b p2 p2b p1m p1mb p2m p2mb vdd vss
 
+* ---- charge reservoirs on both chopper inputs
+* cap_cmim 18u x 18u = 0.49 pF each, over 20x the wire and gate load on either input: the
+* charge a switch releases then splits equally, so no net current is pumped from the sense
+* tap into node A (R1 in doc/design_review.rst)
+xcri ip vss cap_cmim w=18u l=18u
+xcrn in vss cap_cmim w=18u l=18u
+
 * ---- input chopper: NMOS switches (inputs at 0.55-0.85 V, gate at vdd: Vgs >= 2.1 V)
 * w=1u l=0.45u: the slope tree's pass-gate size, so both inputs see the same switch R and C
 xsi1 ip p1 g2 vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -65,9 +72,4 @@ xdl2 k2 p1m k2 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xdl3 k2 p2m k2 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xdl4 k1 p2m k1 vdd sg13_hv_pmos w=2u l=0.45u ng=1
 
-* ---- estimated wire loads (removed once the layout is extracted)
-xcw_g1 g1 vss cparasitic c=5f
-xcw_g2 g2 vss cparasitic c=5f
-xcw_f1 f1 vss cparasitic c=5f
-xcw_f2 f2 vss cparasitic c=5f
 .ends amp_front

@@ -21,7 +21,7 @@
 * phase durations to differ by at most 0.2% of the period (x ~6 mV raw offset at 3 sigma
 * = 12 uV), so clk must have a duty cycle of 50 +-0.1% (+-1 ns at 1 MHz), with edges of
 * about 5 ns or faster (the input NAND's threshold sits near vdd/2; a slower edge turns the
-* threshold offset into duty error, docs/notes/304). The generator itself adds 0.04% at tt.
+* threshold offset into duty error, doc/notes/304). The generator itself adds 0.04% at tt.
 .subckt clkgen clk en p1 p1b p2 p2b p1m p1mb p2m p2mb vdd vss
 
 * ---- HV input buffer: NAND(clk, en) -> cn; clk through the pad's source resistance

@@ -15,8 +15,8 @@
 * selft = 0 on every instance: the kit's self-heating network (RTH ~ 11 kK/W at Nx = 1)
 * adds a thermal node per device; the heating it models here is ~2 uW x 11 kK/W ~ 0.02 K in Q1
 * (about 25 uV of V_BE, 1/8 of that in each Q2 unit), a constant that the level trim absorbs
-* (docs/notes/101). With the kit's default (selft = 1) the whole-circuit runs stopped at the
-* HBTs far more often ("timestep too small", docs/notes/107), so it stays off.
+* (doc/notes/101). With the kit's default (selft = 1) the whole-circuit runs stopped at the
+* HBTs far more often ("timestep too small", doc/notes/107), so it stays off.
 .subckt hbt_array qa qb vss
 * Q1: the 1x diode, centre of the 3 x 3 block (unit emitter, reasons above)
 xq1  qa qa vss vss npn13G2 Nx=1 selft=0

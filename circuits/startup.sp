@@ -29,15 +29,15 @@
 *   3 sigma of offset = 1.8-1.9 mV against a re-arm threshold of 6.2 mV (mean, -40 C): the
 *   worst seed keeps 5.3 mV, ~10 sigma from zero input.
 * The detector's output o drives an NMOS gain stage (node k = high while the core is dead)
-* and an inverter (kb = low while dead). While dead: a limited current (~2 uA) is injected
+* and an inverter (run = low while dead). While dead: a limited current (~2 uA) is injected
 * into node a (the amplifier's inn: V(a) > V(sense) makes the amplifier pull vg down, the
 * loop's own direction toward the operating point) and vg is pulled down by a ~2 uA sink
 * (in case the amplifier is not yet biased). Both stop when the detector releases.
 * Bias: long, narrow PMOS with the gate at enb (on when en is high), no reference needed:
 * the trip points are ratios, not currents. After release: tail ~0.3 uA + gain stage
 * ~0.3 uA. en low: enb = vdd turns the tail and the gain-stage load off; k is pulled low,
-* kb high: no current, no injection.
-.subckt startup en a d qb vg vdd vss
+* run high: no current, no injection.
+.subckt startup en a d qb vg run vdd vss
 
 * ---- en inverter (static CMOS, no current)
 xme1 enb en vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1   ; en inverter P, min. L (logic)
@@ -47,7 +47,7 @@ xme2 enb en vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; en inverter N
 xmt s enb vdd vdd sg13_hv_pmos w=0.3u l=80u ng=1    ; tail: long l sets ~0.3 uA without a reference
 
 * ---- ratioed input pair, units w=3u l=5u (15 um^2: sigma Vth 1.2 mV a unit), weak inversion;
-* 6-9 units load qb and d with ~0.5 pF each (kept small: qb sees R1 ~ 28 kOhm, docs/notes/303)
+* 6-9 units load qb and d with ~0.5 pF each (kept small: qb sees R1 ~ 28 kOhm, doc/notes/303)
 * M1: d side, 7 fixed units + 2 switched units (hysteresis)
 xm1a n1 d s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair d-side unit 1 of 7 (fixed)
 xm1b n1 d s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair d-side unit 2 of 7 (fixed)
@@ -58,7 +58,7 @@ xm1f n1 d s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair d-side unit 6 of 7 (fixed)
 xm1g n1 d s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair d-side unit 7 of 7 (fixed)
 xm1h n1 d sh vdd sg13_hv_pmos w=3u l=5u ng=1   ; pair d-side switched unit 1 of 2 (dead state only)
 xm1i n1 d sh vdd sg13_hv_pmos w=3u l=5u ng=1   ; pair d-side switched unit 2 of 2
-xmh sh kb s vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; hysteresis switch: on while dead (kb low); wide: no drop
+xmh sh run s vdd sg13_hv_pmos w=2u l=0.45u ng=1 ; hysteresis switch: on while dead (run low); wide: no drop
 * M2: qb side, 6 units
 xm2a o qb s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair qb-side unit 1 of 6
 xm2b o qb s vdd sg13_hv_pmos w=3u l=5u ng=1    ; pair qb-side unit 2 of 6
@@ -72,16 +72,16 @@ xm4 o n1 vss vss sg13_hv_nmos w=2u l=40u ng=1  ; load mirror (qb side): o high w
 * ---- gain stage: k high while dead (o low), low once released (o high)
 xmg k o vss vss sg13_hv_nmos w=1u l=1u ng=1     ; gain stage N: o high (released) pulls k low
 xml k enb vdd vdd sg13_hv_pmos w=0.3u l=80u ng=1 ; gain stage load: ~0.3 uA pull-up, long l
-* ---- inverter: kb low while dead
-xmi1 kb k vdd vdd sg13_hv_pmos w=0.6u l=2u ng=1    ; inverter P (full-swing input: no static current); l=2u softens the edge
-xmi2 kb k vss vss sg13_hv_nmos w=0.3u l=2u ng=1    ; inverter N
+* ---- inverter: run low while dead
+xmi1 run k vdd vdd sg13_hv_pmos w=0.6u l=2u ng=1    ; inverter P (full-swing input: no static current); l=2u softens the edge
+xmi2 run k vss vss sg13_hv_nmos w=0.3u l=2u ng=1    ; inverter N
 
 * ---- injectors (on while dead): one long PMOS / NMOS each, switched at its gate, so no
-* pre-charged inner node dumps its charge into a or vg at turn-on (docs/notes/301)
-xmj a kb vdd vdd sg13_hv_pmos w=0.3u l=15u ng=1       ; injection into a, ~2 uA with kb at 0 V; off (gate at vdd): leak << 1 nA
+* pre-charged inner node dumps its charge into a or vg at turn-on (doc/notes/301)
+xmj a run vdd vdd sg13_hv_pmos w=0.3u l=15u ng=1       ; injection into a, ~2 uA with run at 0 V; off (gate at vdd): leak << 1 nA
 xmv vg k vss vss sg13_hv_nmos w=0.3u l=40u ng=1       ; vg pull-down, ~2 uA with k at vdd; long l limits it
 
-* ---- en low: k and o to vss (kb = vdd): injectors and hysteresis switch off
+* ---- en low: k and o to vss (run = vdd): injectors and hysteresis switch off
 xmo1 k enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; power-down clamp of k
 xmo2 o enb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; power-down clamp of o
 .ends startup

@@ -3,7 +3,7 @@ Design review: cases on the plan that held
 
 Cases from a second reading of the plan and the specification (no simulation was run by that
 reading). Each case below held for the plan as it stood; this file says what the project did
-about it. The project's own review table, findings DR1 to DR11, is ``docs/design-review.md``.
+about it. The project's own review table, findings DR1 to DR11, is ``doc/design-review-plan.md``.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ about it. The project's own review table, findings DR1 to DR11, is ``docs/design
        period (50 ±0.1 % duty); a 45/55 clock turns 6 mV of raw offset into 600 µV at the
        input and about 2.7 mV at the output. The pin table asked only for 1 MHz CMOS levels,
        and every bench drives an exact 50 % clock.
-     - The duty-cycle requirement is stated in the pin table of ``docs/datasheet.md`` and in
+     - The duty-cycle requirement is stated in the pin table of ``doc/datasheet.md`` and in
        the header of ``circuits/clkgen.sp``. A divide-by-two in ``clkgen`` (phases equal
        whatever the duty) halves the chopping frequency, which doubles the chopped triangle
        at VG and halves the filter's attenuation; with the ripple row already unmet at some

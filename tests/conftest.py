@@ -4,3 +4,4 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+sys.path.append(str(ROOT / "benches"))

@@ -117,11 +117,43 @@ def test_geometry_is_the_circuits():
                        d.L_BODY_UM: d.N_BASE_BODIES, d.L_BASE_X_UM: 1}
 
 
+def _ring_resistance(level):
+    """Resistance from tap `level` to vss by nodal analysis of R_base, the 64-unit string and
+    its 6-unit shunt (nodes b0..b64 and the shunt's inner nodes), with 1 A injected."""
+    ru, unit_count, shunt_count = d.r_unit(), d.N_LEVEL_STRING, d.N_LEVEL_SHUNT
+    nodes = unit_count + 1 + (shunt_count - 1)
+    g = [[0.0] * nodes for _ in range(nodes)]
+
+    def resistor(a, b, r):
+        for x, y in ((a, b), (b, a)):
+            if x is not None:
+                g[x][x] += 1 / r
+                if y is not None:
+                    g[x][y] -= 1 / r
+
+    resistor(0, None, d.r_base())
+    for k in range(unit_count):
+        resistor(k, k + 1, ru)
+    chain = [unit_count] + list(range(unit_count + 1, nodes)) + [0]
+    for a, b in zip(chain, chain[1:]):
+        resistor(a, b, ru)
+    current = [0.0] * nodes
+    current[level] = 1.0
+    import numpy
+    return float(numpy.linalg.solve(numpy.array(g), numpy.array(current))[level])
+
+
+@pytest.mark.parametrize("level", [0, 1, 32, 63])
+def test_thevenin_against_a_dc_solve(level):
+    assert d.r_thevenin(level) - 18e3 == pytest.approx(_ring_resistance(level), rel=1e-9)
+
+
 def test_filter_resistor_and_thevenin_by_hand():
     # out_filter: 3 bodies of 961.3 um: 3 * (260 * 961.3 / 1.012 + 2 * 35) = 741132.9 Ohm
     assert d.r_f() == pytest.approx(741132.9, abs=0.5)
-    # the tap's source resistance: R_tap(L) + the tree's 18 kOhm; rises with the level code
-    assert d.r_thevenin(32) == pytest.approx(d.r_tap(32) + 18e3)
-    assert d.r_thevenin(33) - d.r_thevenin(32) == pytest.approx(d.r_step())
-    # the share that SpiceTester.chopped uses: R_th / R_f ~ 0.225 at mid code
-    assert 0.2 < d.r_thevenin(32) / d.r_f() < 0.25
+    # tap 32: R_base + R_u 32 x 38 / 70 = 25.3 kOhm above R_base, and the tree's 18 kOhm
+    assert d.r_thevenin(32) - d.r_base() - 18e3 == pytest.approx(25316.3, abs=0.5)
+    # the step's formula R_u L 6/70 (4.0 kOhm at 32) would be a factor of 6 low
+    assert d.r_thevenin(32) - d.r_base() - 18e3 > 5 * 32 * d.r_step()
+    # the share that chop and the tester use: R_th / R_f = 0.254 at mid code
+    assert d.r_thevenin(32) / d.r_f() == pytest.approx(0.2538, abs=0.0005)

@@ -132,10 +132,13 @@ def r_f(temp_c=27.0, rsh=RSH):
 
 
 def r_thevenin(level_code, temp_c=27.0, rsh=RSH):
-    """Source resistance that the filter sees at the tap: R_tap(L) (the mirror above the
-    string is a current source) plus the tree's on-resistance (an estimate: it enters only
-    as a 2 % share of the filter's time constant)."""
-    return r_tap(level_code, temp_c, rsh) + R_TREE_OHM
+    """Source resistance that the filter sees at the tap, the mirror above the string being a
+    current source. Tap L splits the ring of string and shunt into L units down to b0 and
+    70 - L units round through out back to b0, so R_base + R_u L (70 - L) / 70, plus the
+    tree's on-resistance (an estimate, a 2 % share of the filter's time constant)."""
+    lv = _check_code(level_code, N_LEVEL)
+    ring = N_LEVEL_STRING + N_LEVEL_SHUNT
+    return r_base(temp_c, rsh) + r_unit(temp_c, rsh) * lv * (ring - lv) / ring + R_TREE_OHM
 
 
 def r_out_total(temp_c=27.0, rsh=RSH):

@@ -1,10 +1,10 @@
-"""The transistor tester's own parsing (no simulation)."""
+"""Trim tester parsing"""
 
 import math
 
 import pytest
 
-from trim.spice import SimulationError, code_params, parse_value
+from tester import SimulationError, code_params, parse_value
 
 
 def test_code_bits_known_answers():
@@ -31,7 +31,7 @@ def test_parse_value_refuses_garbled(lines):
 
 # ------------------------------------------------------------------ dc sweeps and rawfiles
 
-from trim.spice import read_raw, temperature_plan  # noqa: E402
+from tester import read_raw, temperature_plan  # noqa: E402
 
 RAW = """Title: t
 Date: x
@@ -81,22 +81,25 @@ def test_read_raw_refuses_a_missing_file(tmp_path):
 
 def test_temperature_plan_walks_out_from_the_corner():
     grid = [float(t) for t in range(-40, 106, 5)]
+    # 5 K steps where every temperature is on that grid from home, else 1 K
+    assert temperature_plan(-40.0, grid + [20.0, 60.0]) == [(-40.0, 105.0, 5.0)]
+    assert temperature_plan(105.0, grid) == [(105.0, -40.0, -5.0)]
     assert temperature_plan(27.0, grid + [20.0, 60.0]) == [(27.0, -40.0, -1.0), (27.0, 105.0, 1.0)]
     # unequal temperatures in both orders give the same plan
     assert temperature_plan(27.0, [60.0, 20.0]) == temperature_plan(27.0, [20.0, 60.0]) == [(27.0, 20.0, -1.0), (27.0, 60.0, 1.0)]
-    assert temperature_plan(-40.0, [60.0, 20.0]) == [(-40.0, 60.0, 1.0)]
-    assert temperature_plan(105.0, [-40.0, 20.0]) == [(105.0, -40.0, -1.0)]
-    assert temperature_plan(27.0, [27.0]) == [(27.0, 27.0, 1.0)]
+    assert temperature_plan(-40.0, [60.0, 20.0]) == [(-40.0, 60.0, 5.0)]
+    assert temperature_plan(27.0, [27.0]) == [(27.0, 27.0, 5.0)]
 
 
-def test_temperature_plan_refuses_a_temperature_off_the_grid():
+@pytest.mark.parametrize("temps", [[20.5], [27.25], [-38.7]])
+def test_temperature_plan_refuses_a_temperature_off_the_grid(temps):
     with pytest.raises(ValueError):
-        temperature_plan(27.0, [20.5])
+        temperature_plan(27.0, temps)
 
 
 # ------------------------------------------------------------------ the filter's lag
 
-from trim.spice import filter_settled  # noqa: E402
+from tester import filter_settled  # noqa: E402
 
 
 def _window_means(v_source, v_start, r_th, r_f, c, t0, t1):

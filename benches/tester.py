@@ -1,23 +1,4 @@
-"""The transistor tester: the procedure's measure() against the whole bgr in ngspice.
-
-One ngspice process serves a whole sample (pipe mode). The deck is the sign-off header
-(models, corner, seed), the cells' netlist, the parents amp and bgr, and the bench fixture
-benches/fixture.sp; codes and chopper phase are parameters changed with alterparam and reset.
-A mismatch sample's draw is fixed by the header's seed, so it is the same in every deck that
-the process loads (checked: two decks sourced in one process and a fresh process all give the
-same draw).
-
-How the operating points are found (docs/notes/105-trim-operating-points.md): a fresh
-operating point of the whole circuit converges at the corner's own temperature, where the
-fixture's hint holds, but at other temperatures it often ends in nan (seen at tt: 19, 20, 20.01
-and 23 C failed, 21, 25, 60 and 105 C converged) and costs 10-100 s when it does converge.
-So every static figure comes from a `dc temp` sweep that starts at the corner's temperature
-and walks in 1 K steps (each step converges from the last in a few Newton iterations, about
-0.1 s); one sweep per chopper phase and direction gives every temperature of one code. A
-chopped transient at temperature T starts from that sweep's solution at T: every circuit node
-is held by .ic at its phase-0 value (vref at the mean of the two phases: the filter preset,
-DR9), which makes the transient's operating point converge at once at any temperature.
-"""
+"""Transistor tester of the trim bench: the procedure's measure() against the whole bgr."""
 
 import math
 import pathlib
@@ -29,6 +10,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MARK = "@@done@@"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONDUCTING_MV = 20.0  # V(d) - V(qb) below this: Q2 off, a dead core (DR5)
+STEPS_K = (1.0, 5.0)  # temperature steps of the continuation
+START_STEP_K = 5.0    # the sweeps start on this grid
 
 
 class SimulationError(RuntimeError):
@@ -86,20 +69,19 @@ def filter_settled(vref_mean, tap_mean, r_th, r_f):
     return vref_mean + (1.0 + r_th / r_f) * (tap_mean - vref_mean)
 
 
-def temperature_plan(home, temps):
-    """The dc temperature sweeps that reach every one of temps from home in 1 K steps:
-    [(start, stop, step)], at most one down and one up. Each temp must be home + an integer."""
+def temperature_plan(home, temps, steps=STEPS_K):
+    """The dc temperature sweeps that reach every one of temps from home: [(start, stop, step)],
+    at most one down and one up, in the largest of steps that lands on every temperature."""
     temps = sorted(set(float(t) for t in temps))
-    for t in temps:
-        if abs((t - home) - round(t - home)) > 1e-9:
-            raise ValueError(f"{t} C is not an integer number of kelvin from the corner's {home} C")
+    fits = [s for s in steps if all(abs((t - home) / s - round((t - home) / s)) < 1e-9 for t in temps)]
+    if not fits:
+        raise ValueError(f"{temps} are not whole steps of {min(steps):g} K from {home} C")
+    step = max(fits)
     plan = []
-    down = [t for t in temps if t < home]
-    up = [t for t in temps if t >= home]
-    if down:
-        plan.append((home, min(down), -1.0))
-    if up:
-        plan.append((home, max(up), 1.0))
+    if min(temps) < home:
+        plan.append((home, min(temps), -step))
+    if max(temps) > home or not plan:
+        plan.append((home, max(temps), step))
     return plan
 
 
@@ -125,10 +107,9 @@ class SpiceTester:
             "trim tester: whole bgr through the bench fixture",
             f".include {pathlib.Path(header).resolve()}",
             f".include {pathlib.Path(netlist).resolve()}",
-            f".include {ROOT / 'circuits' / 'amp.sp'}",
-            f".include {ROOT / 'circuits' / 'bgr.sp'}",
+            *(f".include {ROOT / 'circuits' / name}" for name in ("amp.sp", "bgr_core.sp", "bgr.sp")),
             f".include {ROOT / 'benches' / 'fixture.sp'}",
-            ".options method=gear reltol=1e-4",
+            "xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr",
         ]
         deck = self.folder / "tester.sp"
         deck.write_text("\n".join(self.body + [".end", ""]))
@@ -138,8 +119,7 @@ class SpiceTester:
         self.command("set num_threads=1")
         self.command("set filetype=ascii")
         self.params = {}
-        self.seconds = {"seed": 0.0, "static": 0.0, "chopped": 0.0}
-        self.seeds = {phase: self._seed(phase) for phase in (0, 1)}
+        self.seconds = {"static": 0.0, "chopped": 0.0}
         self.loaded = None
         self.static = {}      # (level, slope) -> {temp: (v0, v1)}
         self.nodes = {}       # (level, slope, temp) -> {node: volts}, phase 0, final codes only
@@ -172,69 +152,27 @@ class SpiceTester:
             self.command(f"alterparam {name}={value}")
         self.params.update(changed)
 
-    def reset(self, recipe="1 0 1 100n"):
-        """A fresh start (a second operating point after a first one can diverge with the
-        kit's OSDI devices), with the operating-point recipe `optran RECIPE 100u 0`: flags for
-        Newton, gmin stepping and source stepping, then the step of a 100 us transient op
-        (eleven filter time constants at tt, nine at slow_cold). The transient op starts from
-        the deck's .ic (every node of a solution already found, docs/notes/105); gmin stepping
-        never converged on this circuit."""
+    def reset(self):
+        """Reload the circuit and set the operating-point recipe of every whole-circuit deck:
+        a transient op in 50 ns steps from the hint or the .ic (no source stepping: a low
+        supply loses the divider's phase)."""
         self.command("reset")
-        self.command(f"optran {recipe} 100u 0")
+        self.command("optran 1 0 0 50n 100u 0")
 
-    def _seed(self, phase):
-        """A first solution of the whole circuit in one static phase, found without an
-        operating point: power-up from a dead supply (every node at 0, `uic`), supply and
-        enable ramped in 10 us, clock held (low: phase 0, high: phase 1; its source has no
-        ramp, through 1 kOhm into the clock buffer's gate), mid codes, 100 us. Its last point,
-        checked (core conducting, injector released), is the .ic from which that phase's
-        sweeps start: {node: volts}."""
-        began = time.monotonic()
-        fixture = (ROOT / "benches" / "fixture.sp").read_text()
-        # the phase is written into the deck: alterparam and reset before this transient
-        # made it stop at 0.1 ns ('timestep too small', node vdd) at slow_cold and fast_hot
-        for line, new in (("vsup vsups 0 {vdd}", "vsup vsups 0 pwl(0 0 10u {vdd})"),
-                          ("ven ens 0 {vdd}", "ven ens 0 pwl(0 0 10u {vdd})"),
-                          (".param ph=0 chop=0 ", f".param ph={phase} chop=0 ")):
-            if fixture.count(line) != 1:
-                raise SimulationError(f"benches/fixture.sp has no line '{line}' to change")
-            fixture = fixture.replace(line, new)
-        ramped = self.folder / f"fixture_ramp{phase}.sp"
-        ramped.write_text(fixture)
-        deck = self.folder / f"seed{phase}.sp"
-        deck.write_text("\n".join([line if "fixture.sp" not in line else f".include {ramped}" for line in self.body]
-                                  + [".end", ""]))
-        self.command(f"source {deck}")
-        self.params = {}
-        raw = self.folder / f"seed{phase}.raw"
-        raw.unlink(missing_ok=True)
-        try:
-            self.command("tran 10n 100u 99.5u 100n uic")
-        except SimulationError as failure:
-            # seen at slow_cold and fast_hot, now and then: 'timestep too small' at 0.1 ns
-            # (node vdd) from the all-zero start; the operating point with the supply at 0
-            # is the other way to start from a dead circuit (not yet run, docs/notes/105)
-            # (signoff fails a command whose output says 'aborted': the words stay in tester.log)
-            print(f"note: power-up seed, phase {phase}: the start from all zeros stopped early "
-                  f"(tester.log); again without uic", flush=True)
-            self.command(f"source {deck}")
-            self.command("tran 10n 100u 99.5u 100n")
-        self.command(f"write {raw}")
-        self.command("destroy all")
-        names, rows = read_raw(raw)
-        last = dict(zip((name.lower() for name in names), rows[-1]))
-        vdc = (last["v(xdut.d)"] - last["v(xdut.qb)"]) * 1e3
-        if vdc < CONDUCTING_MV or last["v(xdut.xsu.kb)"] < self.vdd / 2:
-            raise SimulationError(f"the power-up did not start the core: V(d) - V(qb) = {vdc:.1f} mV, "
-                                  f"start-up kb = {last['v(xdut.xsu.kb)']:.2f} V")
-        self.seconds["seed"] += time.monotonic() - began
-        return {name[2:-1]: volts for name, volts in last.items() if name.startswith("v(") and "#" not in name}
+    def _check(self, values, where, phase):
+        """Fail unless the core conducts, the detector has released and the divider holds phase."""
+        vdc = (values["v(xdut.xcore.d)"] - values["v(xdut.xcore.qb)"]) * 1e3
+        run = values["v(xdut.xcore.run)"]
+        reached = int(values["v(xdut.xcore.p2)"] > self.vdd / 2)
+        if vdc < CONDUCTING_MV or run < self.vdd / 2 or reached != phase:
+            raise SimulationError(f"false static solution ({where}, phase {phase}): V(d) - V(qb) = {vdc:.1f} mV, "
+                                  f"detector run = {run:.2f} V, divider phase {reached}")
 
     def _load(self, nodes, name):
-        """Load the tester's deck with every node held by .ic at nodes' values."""
+        """Load the tester's deck, every node in nodes held by .ic at its value."""
         deck = self.folder / name
-        deck.write_text("\n".join(self.body + [".ic", *(f"+ v({node})={volts:.10g}" for node, volts in sorted(nodes.items())),
-                                               ".end", ""]))
+        held = [".param hint=0", ".ic", *(f"+ v({node})={volts:.10g}" for node, volts in sorted(nodes.items()))] if nodes else []
+        deck.write_text("\n".join(self.body + held + [".end", ""]))
         self.command(f"source {deck}")
         self.params = {}  # a new circuit, at the fixture's default parameters
         self.loaded = name
@@ -246,36 +184,34 @@ class SpiceTester:
         when first measured (the verification at 20 and 60 C then comes out of that sweep)."""
         self.final.add((level, slope))
 
-    def _sweep(self, level, slope, phase, start, stop, step, keep_nodes, recipe="1 0 1 100n"):
+    def _sweep(self, level, slope, phase, start, stop, step, keep_nodes):
         """One dc temperature sweep; {temp: volts of vref} (and every node if keep_nodes)."""
-        if self.loaded != f"static{phase}.sp":
-            self._load(self.seeds[phase], f"static{phase}.sp")
+        if self.loaded != "static.sp":
+            self._load({}, "static.sp")
         self.set(**code_params(level, slope), ph=phase, chop=0)
-        self.reset(recipe)
+        self.reset()
         self.command("delete all")
         if not keep_nodes:
-            self.command("save vref xdut.d xdut.qb xdut.xsu.kb")
+            self.command("save vref xdut.xcore.d xdut.xcore.qb xdut.xcore.run xdut.xcore.p2")
         raw = self.folder / "sweep.raw"
         raw.unlink(missing_ok=True)
         self.command(f"dc temp {start:g} {stop:g} {step:g}")
         self.command(f"write {raw}")
         names, rows = read_raw(raw)
         col = {name.lower(): k for k, name in enumerate(names)}
-        try:
-            k_t, k_v, k_d, k_q, k_kb = (col[n] for n in ("temp-sweep", "v(vref)", "v(xdut.d)", "v(xdut.qb)", "v(xdut.xsu.kb)"))
-        except KeyError as exc:
-            raise SimulationError(f"the sweep wrote no {exc}") from None
+        needed = ("temp-sweep", "v(vref)", "v(xdut.xcore.d)", "v(xdut.xcore.qb)", "v(xdut.xcore.run)", "v(xdut.xcore.p2)")
+        missing = [name for name in needed if name not in col]
+        if missing:
+            raise SimulationError(f"the sweep wrote no {missing[0]}")
         n = int(round((stop - start) / step)) + 1
         if len(rows) != n:
             raise SimulationError(f"the sweep {start:g}..{stop:g} C gave {len(rows)} points, not {n}")
         out, nodes = {}, {}
         for row in rows:
-            temp = round(row[k_t], 6)
-            vdc = (row[k_d] - row[k_q]) * 1e3
-            if vdc < CONDUCTING_MV or row[k_kb] < self.vdd / 2:
-                raise SimulationError(f"false static solution at {temp:g} C, phase {phase}, level {level}, slope {slope}: "
-                                      f"V(d) - V(qb) = {vdc:.1f} mV, start-up kb = {row[k_kb]:.2f} V")
-            out[temp] = row[k_v]
+            temp = round(row[col["temp-sweep"]], 6)
+            self._check({name: row[col[name]] for name in needed[2:]},
+                        f"{temp:g} C, level {level}, slope {slope}", phase)
+            out[temp] = row[col["v(vref)"]]
             if keep_nodes:
                 nodes[temp] = {name[2:-1]: row[k] for name, k in col.items()
                                if name.startswith("v(") and "#" not in name}
@@ -283,44 +219,19 @@ class SpiceTester:
         self.counts["points"] += len(rows)
         return out, nodes
 
-    def starts(self):
-        """(temperature, operating-point recipe) to start a sweep from: the corner's own
-        temperature first (the fixture's hint and the seeds were taken there); a transient op
-        in 100 ns steps from the seed (at fast_hot only this converged); Newton, source
-        stepping and that transient op (at tt Newton or source stepping converged); a
-        transient op in 10 ns steps; then the same a few kelvin away (which temperatures
-        converge looked random, docs/notes/105)."""
-        offsets = (0, 3, -3, 7, -7)
-        temps = [self.home + k for k in offsets if -40 <= self.home + k <= 105]
-        ladder = [(t, recipe) for t in temps for recipe in ("0 0 0 100n", "1 0 1 100n", "0 0 0 10n")]
-        # what converged last in this run goes first (slow_cold: every sweep needed the third)
-        good = getattr(self, "good_start", None)
-        return ([good] if good else []) + [item for item in ladder if item != good]
-
     def _characterise(self, level, slope, temps):
-        """Both static phases of one code at every temperature in temps (cached)."""
+        """Both static phases of one code at every temperature in temps (cached), by
+        continuation from the grid point nearest the corner's temperature, where the fixture's
+        hint holds."""
         began = time.monotonic()
         keep = (level, slope) in self.final
         curves = [{}, {}]
         for phase in (0, 1):
-            failures = []
-            for start, recipe in self.starts():
-                try:
-                    for first, stop, step in temperature_plan(start, temps):
-                        values, nodes = self._sweep(level, slope, phase, first, stop, step, keep and phase == 0, recipe)
-                        curves[phase].update(values)
-                        for temp, volts in nodes.items():
-                            self.nodes[(level, slope, temp)] = volts
-                    self.good_start = (start, recipe)
-                    break
-                except SimulationError as failure:
-                    # the first operating point of a sweep failed or was false: start again
-                    # from the next temperature (docs/notes/105)
-                    failures.append(f"from {start:g} C (optran {recipe}): {failure}")
-                    print(f"note: static sweep, level {level}, slope {slope}, phase {phase}: no first operating "
-                          f"point from {start:g} C with optran {recipe} (tester.log); next recipe", flush=True)
-            else:
-                raise SimulationError("; ".join(failures))
+            for first, stop, step in temperature_plan(START_STEP_K * round(self.home / START_STEP_K), temps):
+                values, nodes = self._sweep(level, slope, phase, first, stop, step, keep and phase == 0)
+                curves[phase].update(values)
+                for temp, volts in nodes.items():
+                    self.nodes[(level, slope, temp)] = volts
         known = self.static.setdefault((level, slope), {})
         for temp in curves[0]:
             known[temp] = (curves[0][temp], curves[1][temp])
@@ -358,24 +269,13 @@ class SpiceTester:
     def chopped(self, temp_c, level, slope, settle=8e-6, window=4e-6, design=None):
         """The chopped output's settled level, volts; returns (vchop, vmean, vref_mean, lag).
 
-        The transient starts from the static phase-0 solution at temp_c (every node held by
-        .ic at its value from this code's sweep) with the output preset to the static mean
-        vmean (DR9), runs `settle`, then averages vref and the tap over `window` (whole clock
-        periods, which cancel the periodic ripple). What was seen to settle, at -40 C tt with
-        a 40 us record (docs/notes/106-chopped-settling.md):
-        - the tap: the loop's step from the phase-0 state (|v0 - v1|/2, back with the loop's
-          1.3 us) and a slower tail (~0.1 mV, ~6.5 us) as the chopped level sets in;
-        - vref: the filter, which still lags the tap by ~0.6 mV e^(-t/tau) (tau 8.6 us at tt,
-          11 us at slow_cold) when the chopped level is 0.6 mV from the static mean: 57 uV in
-          the window 20-25 us, 0.2 mV in 12-17 us.
-        The filter's lag is not waited for but taken out exactly: vref's only DC path is the
-        filter, so with R_th the source resistance at the tap (trim.design),
-            v_settled = mean(vref) + (1 + R_th/R_f) * (mean(tap) - mean(vref)),
-        the level that vref is heading for (R_f C dvref/dt = tap - vref). Only the tap's own
-        settling is then waited for: in that record the estimate from the window 8-11 us was
-        6 uV below the level at 35-40 us (5-8 us: 7 uV; 12-17 us: +1 uV), so 8 us + 4 us
-        leaves well under the 0.05 mV aimed at. `lag` is the correction made
-        (v_settled - mean(vref)), printed so that each run shows it."""
+        The record starts from this code's static phase-0 solution at temp_c, every node held
+        by .ic and the output preset to the static mean (DR9), settles for `settle` and
+        averages vref and the tap over `window`, two whole chopping periods. The filter's lag
+        is taken out rather than waited for (doc/notes/106): vref's only DC path is the filter,
+        so with R_th the tap's source resistance the settled level is
+            mean(vref) + (1 + R_th/R_f) * (mean(tap) - mean(vref)),
+        and `lag` is that correction."""
         if design is None:
             from trim import design
         v0, v1 = self.static_phases(temp_c, level, slope)
@@ -389,19 +289,13 @@ class SpiceTester:
         began = time.monotonic()
         self._load(dict(nodes, vref=vmean), f"chop_{temp:g}.sp")
         self.set(**code_params(level, slope), ph=0, chop=1)
-        # every node is held by .ic: Newton converges at once (the transient op that the
-        # sweeps use failed here at fast_hot)
-        self.reset("1 0 0 10n")
+        self.reset()
         self.command(f"option temp={temp_c}")
-        # itl4 = 50, abstol = 10 pA: without them this transient at fast_hot, -40 C stopped at
-        # 1.75 us ('timestep too small' at Q1); benches/startup.sp uses the same. Not in the
-        # deck: with them the power-up seed stopped at 0.1 ns at slow_cold and fast_hot.
-        self.command("option itl4=50 abstol=1e-11")
-        self.command("save vref xdut.tap")
+        self.command("save vref xdut.xcore.tap")
         stop = settle + window
         self.command(f"tran 2n {stop:.9g} 0 10n")
         self.command(f"meas tran vchop avg v(vref) from={settle:.9g} to={stop:.9g}")
-        self.command(f"meas tran vtap avg v(xdut.tap) from={settle:.9g} to={stop:.9g}")
+        self.command(f"meas tran vtap avg v(xdut.xcore.tap) from={settle:.9g} to={stop:.9g}")
         vref_mean = parse_value(self.command("print vchop"), "vchop")
         tap_mean = parse_value(self.command("print vtap"), "vtap")
         self.command("destroy all")

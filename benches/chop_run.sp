@@ -1,0 +1,99 @@
+* chopped record of the whole bgr
+.include ../circuits/amp.sp
+.include ../circuits/bgr_core.sp
+.include ../circuits/bgr.sp
+.include fixture.sp
+xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
+
+* codes and clk duty of this run
+.param duty={clkduty}
+.param l5={floor(level/32)} l4={floor(level/16)-2*floor(level/32)} l3={floor(level/8)-2*floor(level/16)}
++ l2={floor(level/4)-2*floor(level/8)} l1={floor(level/2)-2*floor(level/4)} l0={level-2*floor(level/2)}
+.param s3={floor(slope/8)} s2={floor(slope/4)-2*floor(slope/8)} s1={floor(slope/2)-2*floor(slope/4)}
++ s0={slope-2*floor(slope/2)}
+
+.control
+let fail = 0
+
+* solve static phase 0, then phase 1, from the hint, clk held at the phase's level
+foreach phase 0 1
+  alterparam ph = $phase
+  reset
+  optran 1 0 0 50n 100u 0
+  op
+  let reached = v(xdut.xcore.p2) gt v(vdd)/2
+  if ( reached ne $phase )
+    echo "error: static phase $phase not reached"
+    let fail = 1
+  end
+  let vstat = v(vref)
+  let vin = v(xdut.xcore.sense) - v(xdut.xcore.a)
+  let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000
+  echo "phase$phase = $&reached"
+  echo "vstat$phase = $&vstat"
+  echo "vin$phase = $&vin"
+  echo "vdc$phase = $&vdc"
+  set vstat$phase = "$&vstat"
+  set vin$phase = "$&vin"
+  set vdc$phase = "$&vdc"
+  if ( vdc < 20 )
+    let fail = 1
+  end
+  set fails = "$&fail"
+end
+
+* run chopped from static phase 0: 8 us to settle, then sixteen whole clk periods
+alterparam ph = 0
+alterparam chop = 1
+reset
+optran 1 0 0 50n 100u 0
+save vref xdut.xcore.tap xdut.xcore.sense xdut.xcore.a vsup#branch
+tran 2n 24u 0 10n
+let fail = $fails
+let tlast = time[length(time)-1]
+if ( tlast < 24u - 1n )
+  let fail = 1
+end
+let dvin = v(xdut.xcore.sense) - v(xdut.xcore.a)
+meas tran vref_avg avg v(vref) from=8u to=24u
+meas tran tap_avg avg v(xdut.xcore.tap) from=8u to=24u
+meas tran vos_avg avg dvin from=8u to=24u
+meas tran isup_avg avg vsup#branch from=8u to=24u
+
+* take out the filter's lag
+* vref's only DC path is the filter, so R_f C dvref/dt = tap - vref, and the tap's source
+* resistance is R_th = 0.254 R_f at code 32 (trim/design.py, ends included, within 0.2 %
+* from -40 to 105 C): the settled level is mean(vref) + (1 + R_th/R_f) (mean(tap) - mean(vref))
+let vlevel = vref_avg + 1.254*(tap_avg - vref_avg)
+
+* read the ripple over whole 2 us windows
+meas tran pp1 pp v(vref) from=16u to=18u
+meas tran pp2 pp v(vref) from=18u to=20u
+meas tran pp3 pp v(vref) from=20u to=22u
+meas tran pp4 pp v(vref) from=22u to=24u
+let ppmax = max(max(pp1, pp2), max(pp3, pp4))
+
+* refer the chopped output's error to the amplifier input
+* G = 4.5 is the core's offset-to-output gain (static phases at the mismatch seeds,
+* doc/notes/309); a pumped current shows here and not in vos
+let vmean = ($vstat0 + $vstat1)/2
+let err_in_uv = (vlevel - vmean)/4.5*1e6
+let chopdc_mv = (vlevel - vmean)*1000
+let vos_uv = vos_avg*1e6
+let ripple_mv = ppmax*1000
+let idd_ua = -isup_avg*1e6
+if ( fail > 0 )
+  let vlevel = -1
+  let vos_uv = 1e6
+  let err_in_uv = 1e6
+  let ripple_mv = 1e6
+  let idd_ua = 1e6
+end
+echo "vref = $&vlevel"
+echo "vref_window_v = $&vref_avg"
+echo "vos_uv = $&vos_uv"
+echo "err_in_uv = $&err_in_uv"
+echo "chopdc_mv = $&chopdc_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "idd_ua = $&idd_ua"
+.endc

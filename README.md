@@ -26,14 +26,18 @@ are plain ngspice decks (`benches/`), the production procedure is Python (`trim/
 ```
 
 Pins (top cell `bgr`, in port order): `vdd vss en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2
-slp1 slp0 vref`. The datasheet is [docs/datasheet.md](docs/datasheet.md).
+slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-All figures are from the **schematic** (no layout is extracted yet). Runs: **CI** = `signoff run
-signoff/bgr.toml` in `.ci/run` (its table: `build/signoff/bgr/spec/table.md`); **H** = single
-runs `signoff sim signoff/bgr.toml BENCH --corner C` made while designing (named in
-docs/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
+The table below gives the figures of the last landed CI run (**CI** = `signoff run
+signoff/bgr.toml` in `.ci/run`, schematic). This revision changed the amplifier's inputs
+(equal 0.49 pF reservoirs), Cc (18 pF), the simulation recipe and the benches; its single runs
+at tt (`signoff sim signoff/bgr.toml BENCH --corner tt`, schematic) gave vref 0.5991 V, vos
+7.2 µV, chopped minus static mean +0.046 mV (10.3 µV at the input), ripple 0.0027 mV,
+52.2 µA, psrr 67.5 dB, phase margin 85.8°, noise 63.7 nV/√Hz (.noise estimate), start-up
+41.5 µs, enable 43.6 µs and 3.4 nA with en low. The drawn parts are signed off extracted in
+`signoff/core.toml`: ΔV_BE 55.1 mV, R2/R1(8) 5.977, pumped current −0.001 nA at tt.
 
 | row (limit) | tt | slow_cold | fast_hot | run | stands |
 |---|---|---|---|---|---|
@@ -58,17 +62,17 @@ docs/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
 
 ## Set-up
 
-Two commands, from a clone (the machine needs ngspice, the IHP SG13G2 kit under `PDK_ROOT`
-and the `signoff` command):
+Two commands, from a clone (the machine needs ngspice, Magic, the IHP SG13G2 kit under
+`PDK_ROOT` and the `signoff` command):
 
     make chop          # the main job: the whole reference, chopped, at the typical corner
-    make test          # the project's tests: python3 -m pytest -q tests
+    make test          # the project's tests, in a virtual environment it makes under build/
 
-`make BENCH CORNER=slow_cold` runs any other bench at one corner (`make help` lists them);
-`bash .ci/run` is the whole of CI: it installs what it uses, runs `make test`, runs `signoff run`
-on every configuration in `signoff/`, prints `signoff/pending` and its own wall time
-(the CI run of the last revision that changed circuits, benches or configuration: 5555 s, about 93 minutes on 8 cores, against an aim of 30;
-verdict SIGNOFF OPEN, faults 3 of 3 caught).
+`make BENCH CORNER=slow_cold` runs any other bench at one corner (`make help` lists them),
+`make layout` draws the core's three parts and `make rules` checks two of the kit's layout
+rules on them with the project's own script. `bash .ci/run` is the whole of CI: it installs
+what it uses, runs `make test` and `make rules`, runs `signoff run` on every configuration in
+`signoff/`, and prints `signoff/pending` with its wall and CPU time.
 
 ## Sign-off
 
@@ -83,10 +87,10 @@ list of what is not met or not yet built, which CI prints.
 
 | folder | what |
 |---|---|
-| `circuits/` | one subcircuit a file; `bgr.sp` is the top, `amp.sp` the amplifier (a parent) |
-| `benches/` | ngspice decks of the rows, `fixture.sp` (the pins driven as a user would), `trim.py` (command bench) |
-| `trim/` | the production procedure: `procedure.py`, `design.py` (resistor geometry with end terms), `known.py` (known-answer part), `spice.py` (transistor tester), `ate.py` (ATE stub) |
-| `signoff/` | `bgr.toml` (configuration), `bgr.limits.toml` (locked rows), `pending` |
+| `circuits/` | one subcircuit a file; `bgr.sp` is the top, `bgr_core.sp` the core with the loop open, `amp.sp` the amplifier |
+| `benches/` | ngspice decks of the rows, `fixture.sp` (pins, recipe, generated hint), `hint.py`, `trim.py` and its transistor tester `tester.py` |
+| `layout/` | Magic Tcl of the three drawn parts, their PNGs, `rules.py` (LU.b and wide-metal spacing) |
+| `trim/` | the production procedure |
+| `signoff/` | `bgr.toml` (schematic), `core.toml` (drawn parts, extracted), `bgr.limits.toml` (locked rows), `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted faults |
-| `docs/` | datasheet, the review table DR1–DR11 (`design-review.md`), design notes (`docs/notes/`: each failure met, with cause and fix) |
-| `doc/` | `design_review.rst`: cases of a later reading of the plan, and what was done |
+| `doc/` | datasheet, review tables, design notes (`doc/notes/`) |

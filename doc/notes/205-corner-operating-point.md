@@ -4,7 +4,7 @@
 source stepping failed, and the transient op after it stopped ("timestep too small", Q1). The
 hint's numbers were right: a `dc temp` sweep from 27 to -40 °C (ss, wcs, 3.0 V) ended on the
 same node voltages within 5 mV. With the later recipe `optran 0 0 0 10n 100u 0` (transient op
-alone, docs/notes/201) loop ran at tt and fast_hot but still failed at slow_cold, phase 1.
+alone, doc/notes/201) loop ran at tt and fast_hot but still failed at slow_cold, phase 1.
 
 **Cause.** Hint subsets tried on the whole circuit at slow_cold (hand decks, build/h2/op): the
 34-node hint, or it with the top-level nets, or with the mirror's inner nodes, all failed;

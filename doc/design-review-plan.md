@@ -17,6 +17,6 @@ the test or run that answers it and where it stands. Figures are from the schema
 | DR6 | the filter's τ left out R_tap and the tree | `circuits/out_filter.sp`: R_f 750 kΩ, C_f 7.5 pF, τ counted with R_tap, tree and 2 pF (≈ 8.6 µs tt, ≈ 10.3 µs slow_cold by hand); startup at slow_cold with the 10 µs ramp | start-up at tt 40.5 µs and fast_hot 29.5 µs after a 10 µs ramp (H startup); slow_cold pending (run time) |
 | DR7 | a vref pull-down leaks at fast_hot | no pull-down in `circuits/out_filter.sp`; `benches/enable.sp` prints vref 40 µs after en falls | no pull-down; vref 68.5 mV (tt) and 43.3 mV (fast_hot) 40 µs after en falls, decaying (H enable); drift at fast_hot 14.7 ppm/°C (H trim) |
 | DR8 | rppd end terms make short units and stubs inexact | one rppd width (1 µm) everywhere; unit 5.4 µm; sub-unit steps as shunted strings of identical units (`core_res`, `level_dac`); `trim/design.py` carries the end terms; `tests/test_design.py` checks them against ngspice; `benches/slope_tree.sp` | met in the tests (70 pass, `make test`) and in `slope_tree` (every code on its own tap; level step 0.49987 mV), rows `slope_tree_codes`, `level_tree_codes`; accuracy at every seed pending |
-| DR9 | CI time of the transients | chopped transients start from the static solution with the filter preset; the trim bench measures by `dc temp` continuation and corrects the filter's lag (docs/notes/105, 106); `.ci/run` prints its wall time | measured: a chopped transient of 12 µs in the trim bench (note 106), 40 µs in chop; CI wall time printed by `.ci/run` (see the README); the 30-minute aim is not met (5555 s, .ci/run on a fresh clone) |
+| DR9 | CI time of the transients | chopped transients start from the static solution with the filter preset; the trim bench measures by `dc temp` continuation and corrects the filter's lag (doc/notes/105, 106); `.ci/run` prints its wall time | measured: a chopped transient of 12 µs in the trim bench (note 106), 40 µs in chop; CI wall time printed by `.ci/run` (see the README); the 30-minute aim is not met (5555 s, .ci/run on a fresh clone) |
 | DR10 | Cc of 75 pF | mirror source degeneration (50 kΩ rppd a unit); Cc = 15 pF of cap_cmim (100 µm × 100 µm); loop row | met: Cc 15 pF (10 000 µm²), phase margin 85.8–86.7° at crossover 103–124 kHz (H loop, both phases, three corners) |
 | DR11 | mid codes alone cannot split the slope | `trim/procedure.py` measures mid codes and one other slope code at 20 and 60 °C; `tests/test_trim.py` | in the procedure and its tests (known answers catch a factor 2 in a step, swapped 20/60 and a slope sign); against the transistors at tt and fast_hot (H trim); slow_cold pending |

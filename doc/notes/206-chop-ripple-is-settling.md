@@ -18,5 +18,5 @@ such seeds. The true 1 MHz ripple at 2 pF is ≤ 0.06 mV at the seeds looked at.
 
 **Fix (for benches/chop.sp).** Not made here (not this block's file). Either preset vref after
 the operating point (e.g. a first transient with the filter capacitor's node forced, or the
-filter-lag correction of docs/notes/106 for the level), or measure the ripple as the largest
+filter-lag correction of doc/notes/106 for the level), or measure the ripple as the largest
 peak-to-peak within single periods at the end of the window, with the level from the tap.

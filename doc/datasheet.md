@@ -34,7 +34,7 @@ Supply 3.0–3.6 V; junction −40 to 105 °C; corners of the sign-off: tt (3.3 
 All figures are from the **schematic** (no layout is extracted yet). Runs: **CI** = `signoff run
 signoff/bgr.toml` in `.ci/run` (its table: `build/signoff/bgr/spec/table.md`); **H** = single
 runs `signoff sim signoff/bgr.toml BENCH --corner C` made while designing (named in
-docs/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
+doc/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
 
 | row (limit) | tt | slow_cold | fast_hot | run | stands |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ Design ratios (`trim/design.py`): level step R_u·6/70 = 124.9 Ω (0.50 mV at 4 
 547 Ω (codes 0–5) and 486 Ω (codes 5–15), every resistor rppd of width 1 µm.
 
 Note: the procedure trims the static-phase mean. The chopped output sits about 0.4–0.6 mV above
-it (docs/notes/207), which the accuracy rows see; see `signoff/pending`.
+it (doc/notes/207), which the accuracy rows see; see `signoff/pending`.
 
 ## Area of the large passives (schematic sizes)
 
