@@ -3,7 +3,8 @@ Design review: cases on the plan that held
 
 Cases from a second reading of the plan and the specification (no simulation was run by that
 reading). Each case below held for the plan as it stood; this file says what the project did
-about it. The project's own review table, findings DR1 to DR11, is ``doc/design-review-plan.md``.
+about it. Findings DR1 to DR11 of the plan's review are answered in ``doc/design-review-plan.md``; the
+second round, R1 to R17, follows the cases below.
 
 .. list-table::
    :header-rows: 1
@@ -55,3 +56,83 @@ about it. The project's own review table, findings DR1 to DR11, is ``doc/design-
      - ``benches/trim.py`` runs chopped transients at 20 and 60 °C with the final codes and
        prints ``err20_mv`` and ``err60_mv`` from them; ``chopdc_mv`` stays at −40 and 105 °C.
      - Fixed in the bench.
+
+Second round, R1 to R17
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Shown by, and where it stands
+   * - R1
+     - Chopped output above the static mean (pumped current from the sense tap into A)
+     - Equal 0.49 pF cap_cmim reservoirs on both chopper inputs in ``amp_front``; chop prints ``err_in_uv`` = (chopped − static mean)/4.5
+     - chop at tt: +0.046 mV, 10.3 µV at the input (was +0.355 mV); rows ``input_error`` and ``input_error_mismatch``; drawn: ``pump`` −0.001 nA extracted (``signoff/core.toml``, doc/notes/310)
+   * - R2
+     - Phases copy clk's duty
+     - Divide-by-two first cut drawn, held back (doc/notes/312)
+     - open: ``clk_duty`` in ``signoff/pending``
+   * - R3
+     - vos near zero was a calibration of the replica
+     - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
+     - rows ``input_error_slope_codes``, ``offset_slope_codes``; the replica is not re-sized yet
+   * - R4
+     - Transients stop at xq1; slow_cold too slow
+     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint)
+     - tt records run; the NaN is not bisected (doc/notes/312, ``hbt_nan``)
+   * - R5
+     - Pending reasons quoted hand runs
+     - Reasons restated from this revision's runs
+     - ``signoff/pending``
+   * - R6
+     - Start-up shown only with clk running
+     - ``benches/startup_held.sp``: clk held low through the ramp, starting 60 µs later
+     - rows ``startup_clk_held`` (tt 41.4 µs), ``startup_clk_late`` (tt 0 µs)
+   * - R7
+     - ``make test`` needs pytest on the machine
+     - ``make test`` makes ``build/venv`` (system site packages, pytest)
+     - fresh clone with an empty HOME: 126 passed
+   * - R8
+     - Loop bench copied the top; the hint stood twice
+     - ``bgr`` instantiates ``bgr_core`` with vga and vg joined; the loop bench breaks them in a one-line wrapper; one generated hint (``benches/hint.py``)
+     - loop at tt: 85.8°, both phases
+   * - R9
+     - Tap resistance written R_u·L·6/70
+     - ``trim/design.py`` R_u·L(70 − L)/70; ``tests/test_design.py`` against a nodal solve
+     - R_th/R_f 0.254 in chop and the tester
+   * - R10
+     - Mirror ratio outside the choppers
+     - none needed (static, trimmed)
+     - drift rows (pending with the trim bench)
+   * - R11
+     - Static phases solved as one
+     - Each static solution prints its phase and fails on the wrong one; the hint holds every node as .nodeset and .ic (doc/notes/311)
+     - psrr, loop at tt report phase 0 and 1
+   * - R12
+     - Power-up or en with clk high leaves the divider unknown
+     - Comes with the divider
+     - open with ``clk_duty``
+   * - R13
+     - reltol 1e-3 for start-up
+     - Not adopted: every record runs at 1e-4
+     - —
+   * - R14
+     - Ripple at 500 kHz
+     - Cc 18 pF puts the crossover near 98 kHz ahead of the divider; ripple read over 2 µs windows
+     - chop at tt 0.0027 mV
+   * - R15
+     - Sense reservoir and the detector
+     - Comes with the divider's slow_cold records
+     - open
+   * - R16
+     - Tester's chopped records used gear
+     - The tester takes the fixture's recipe
+     - the tester's first chopped record ends in a singular matrix with KLU (pending)
+   * - R17
+     - Cold static sweeps failed
+     - Sweeps start from the hint on the 5 K grid nearest the corner and continue outwards
+     - tt sweeps ran (20/60 °C); slow_cold not yet seen
