@@ -1,4 +1,4 @@
-* core_res: the core's resistors alone -- R2/R1 at mid code and R2a against R2b.
+core_res: resistor ratios of the drawn core
 * a and d are each fed 8 uA from {vdd} (the core's branch current, 8.06 uA); qb is held at
 * 0 V by vqb, which reads the current down the R1 string; vss = 0.
 *   R2a = V(a) / 8 uA

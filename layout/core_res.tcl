@@ -1,4 +1,4 @@
-# core_res: the Banba core's resistors (circuits/core_res.sp), drawn in Magic for IHP SG13G2.
+# core_res layout
 #
 # Build, from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core_res.tcl

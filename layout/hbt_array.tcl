@@ -1,4 +1,4 @@
-# hbt_array: the Banba core's diode-connected npn13G2 array (circuits/hbt_array.sp), drawn.
+# hbt_array layout
 # Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         layout/hbt_array.tcl < /dev/null
