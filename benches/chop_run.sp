@@ -74,8 +74,8 @@ meas tran pp4 pp v(vref) from=22u to=24u
 let ppmax = max(max(pp1, pp2), max(pp3, pp4))
 
 * refer the chopped output's error to the amplifier input
-* G = 4.5 is the core's offset-to-output gain (static phases at the mismatch seeds,
-* doc/notes/309); a pumped current shows here and not in vos
+* G = 4.5 is the core's offset-to-output gain from the architecture's hand estimate (not yet
+* measured from the static phases at the seeds); a pumped current shows here and not in vos
 let vmean = ($vstat0 + $vstat1)/2
 let err_in_uv = (vlevel - vmean)/4.5*1e6
 let chopdc_mv = (vlevel - vmean)*1000
