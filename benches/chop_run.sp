@@ -5,12 +5,13 @@
 .include fixture.sp
 xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 
+
 * codes and clk duty of this run
-.param duty={clkduty}
-.param l5={floor(level/32)} l4={floor(level/16)-2*floor(level/32)} l3={floor(level/8)-2*floor(level/16)}
-+ l2={floor(level/4)-2*floor(level/8)} l1={floor(level/2)-2*floor(level/4)} l0={level-2*floor(level/2)}
-.param s3={floor(slope/8)} s2={floor(slope/4)-2*floor(slope/8)} s1={floor(slope/2)-2*floor(slope/4)}
-+ s0={slope-2*floor(slope/2)}
+.param cduty={clkduty}
+.param l5={floor(lcode/32)} l4={floor(lcode/16)-2*floor(lcode/32)} l3={floor(lcode/8)-2*floor(lcode/16)}
++ l2={floor(lcode/4)-2*floor(lcode/8)} l1={floor(lcode/2)-2*floor(lcode/4)} l0={lcode-2*floor(lcode/2)}
+.param s3={floor(scode/8)} s2={floor(scode/4)-2*floor(scode/8)} s1={floor(scode/2)-2*floor(scode/4)}
++ s0={scode-2*floor(scode/2)}
 
 .control
 let fail = 0
@@ -66,16 +67,30 @@ meas tran isup_avg avg vsup#branch from=8u to=24u
 * from -40 to 105 C): the settled level is mean(vref) + (1 + R_th/R_f) (mean(tap) - mean(vref))
 let vlevel = vref_avg + 1.254*(tap_avg - vref_avg)
 
-* read the ripple over whole 2 us windows
-meas tran pp1 pp v(vref) from=16u to=18u
-meas tran pp2 pp v(vref) from=18u to=20u
-meas tran pp3 pp v(vref) from=20u to=22u
-meas tran pp4 pp v(vref) from=22u to=24u
-let ppmax = max(max(pp1, pp2), max(pp3, pp4))
+* read the ripple over whole 2 us windows, less the filter's settling
+* A seed's static phases lie up to 50 mV apart, so vref still settles from phase 0 (tau about
+* 9 us) and a raw peak-to-peak reads that drift (1.06 mV at a seed, falling by 0.8 a window);
+* each window loses the straight line through its neighbours' means, which leaves the
+* exponential's curvature, under 1 % of the drift.
+meas tran m1 avg v(vref) from=14u to=16u
+meas tran m2 avg v(vref) from=16u to=18u
+meas tran m3 avg v(vref) from=18u to=20u
+meas tran m4 avg v(vref) from=20u to=22u
+meas tran m5 avg v(vref) from=22u to=24u
+let vd2 = v(vref) - (m3 - m1)/4u*time
+let vd3 = v(vref) - (m4 - m2)/4u*time
+let vd4 = v(vref) - (m5 - m3)/4u*time
+meas tran pp2 pp vd2 from=16u to=18u
+meas tran pp3 pp vd3 from=18u to=20u
+meas tran pp4 pp vd4 from=20u to=22u
+meas tran raw4 pp v(vref) from=20u to=22u
+let ppmax = max(max(pp2, pp3), pp4)
+let ripple_raw_mv = raw4*1000
+echo "ripple_raw_mv = $&ripple_raw_mv"
 
 * refer the chopped output's error to the amplifier input
-* G = 4.5 is the core's offset-to-output gain from the architecture's hand estimate (not yet
-* measured from the static phases at the seeds); a pumped current shows here and not in vos
+* G = 4.5 is the core's offset-to-output gain from the architecture's hand estimate; the static
+* phases of two seeds give 4.8 (51 mV for 10.6 mV); a pumped current shows here and not in vos
 let vmean = ($vstat0 + $vstat1)/2
 let err_in_uv = (vlevel - vmean)/4.5*1e6
 let chopdc_mv = (vlevel - vmean)*1000

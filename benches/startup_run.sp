@@ -6,9 +6,12 @@
 xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 
 * ramp time, clock start and record end, for the control block
+* The record ends 80 us after the ramp or the clock's start: the slowest settling seen is 49.9 us
+* (slow_cold, 10 us ramp), and a start-up that is not inside its band for the record's last
+* 2 us reads 1 ms (failed), not a time.
 .csparam tramp={tr}
 .csparam tclkabs={tclkd > 0 ? tr + tclkd : 0}
-.csparam tend={tr + tclkd + 110u}
+.csparam tend={tr + tclkd + 80u}
 
 .control
 let fail = 0

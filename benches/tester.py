@@ -11,7 +11,12 @@ MARK = "@@done@@"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONDUCTING_MV = 20.0  # V(d) - V(qb) below this: Q2 off, a dead core (DR5)
 STEPS_K = (1.0, 5.0)  # temperature steps of the continuation
-START_STEP_K = 5.0    # the sweeps start on this grid
+SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before its own op
+
+
+# nodes that a source of the fixture drives: a .nodeset or .ic there fights the source (hint.py
+# leaves them out; the tester's seeds held them, and Newton from an exact seed failed)
+DRIVEN = re.compile(r"(patc|pat1|enp|ens|clks|vsups|[ls]\ds)$")
 
 
 class SimulationError(RuntimeError):
@@ -24,6 +29,18 @@ def code_params(level, slope):
         raise ValueError(f"codes out of range: level {level!r}, slope {slope!r}")
     bits = {f"l{b}": (level >> b) & 1 for b in range(6)} | {f"s{b}": (slope >> b) & 1 for b in range(4)}
     return bits
+
+
+def code_nodes(level, slope, vdd):
+    """The code pins and their inverters' outputs at this code's levels, volts: a seed taken
+    from another code keeps its analog nodes and takes these."""
+    bits = code_params(level, slope)
+    nodes = {}
+    for name, pin, inverted in [(f"l{b}", f"lvl{b}", f"xdut.xcore.xdac.lvl{b}b") for b in range(6)] + \
+                               [(f"s{b}", f"slp{b}", f"xdut.xcore.xslp.slp{b}b") for b in range(4)]:
+        nodes[pin] = vdd * bits[name]
+        nodes[inverted] = vdd * (1 - bits[name])
+    return nodes
 
 
 def parse_value(lines, name):
@@ -67,6 +84,18 @@ def filter_settled(vref_mean, tap_mean, r_th, r_f):
     if r_f <= 0 or r_th < 0:
         raise ValueError("the filter needs R_f > 0 and R_th >= 0")
     return vref_mean + (1.0 + r_th / r_f) * (tap_mean - vref_mean)
+
+
+def seed_temps(home, trim_temps, grid_k=5.0):
+    """Where the sweeps may start, in the order tried: the trim temperatures, nearest the
+    corner's first, then the grid point nearest the corner's temperature. At slow_cold Newton
+    from the hint solved 20 C and the sweep down to -40 C ran, while the sweep up from -40 C
+    failed at -35 C (doc/notes/314)."""
+    if not trim_temps or not grid_k > 0:
+        raise ValueError("no trim temperature, or a grid step that is not positive")
+    temps = sorted((float(t) for t in trim_temps), key=lambda t: (abs(t - home), t))
+    grid = grid_k * round(float(home) / grid_k)
+    return temps + ([grid] if grid not in temps else [])
 
 
 def temperature_plan(home, temps, steps=STEPS_K):
@@ -123,6 +152,8 @@ class SpiceTester:
         self.loaded = None
         self.static = {}      # (level, slope) -> {temp: (v0, v1)}
         self.nodes = {}       # (level, slope, temp) -> {node: volts}, phase 0, final codes only
+        self.starts = {}      # (phase, temp) -> {(level, slope): {node: volts}}, solved points
+        self.start_temp = None  # where every sweep starts (_start)
         self.final = set()    # codes named by program(): swept over the whole range
         self.counts = {"sweeps": 0, "points": 0, "transients": 0}
 
@@ -152,12 +183,25 @@ class SpiceTester:
             self.command(f"alterparam {name}={value}")
         self.params.update(changed)
 
-    def reset(self):
-        """Reload the circuit and set the operating-point recipe of every whole-circuit deck:
-        a transient op in 50 ns steps from the hint or the .ic (no source stepping: a low
-        supply loses the divider's phase)."""
+    def _first_point(self, run):
+        """Run an analysis from the hint or .ic: Newton first, then, if that fails, the transient
+        op alone. Each failed where the other ran (doc/notes/311: a chopped record at -40 C ran
+        only with Newton, one at 105 C only with the transient op; a failed Newton can leave a
+        NaN that the transient op then meets as a singular matrix, so the second try reloads)."""
+        try:
+            self.reset(newton=True)
+            run()
+        except SimulationError as failure:
+            self.log.write(f"tester: Newton start failed ({failure}); transient op alone\n")
+            self.reset(newton=False)
+            run()
+
+    def reset(self, newton):
+        """Reload the circuit and set the operating-point recipe: Newton from the hint (or the
+        .ic) with the transient op in 50 ns steps behind it, or the transient op alone; no gmin
+        or source stepping (a low supply loses the divider's phase)."""
         self.command("reset")
-        self.command("optran 1 0 0 50n 100u 0")
+        self.command(f"optran {int(newton)} 0 0 50n 100u 0")
 
     def _check(self, values, where, phase):
         """Fail unless the core conducts, the detector has released and the divider holds phase."""
@@ -168,10 +212,14 @@ class SpiceTester:
             raise SimulationError(f"false static solution ({where}, phase {phase}): V(d) - V(qb) = {vdc:.1f} mV, "
                                   f"detector run = {run:.2f} V, divider phase {reached}")
 
-    def _load(self, nodes, name):
-        """Load the tester's deck, every node in nodes held by .ic at its value."""
+    def _load(self, nodes, name, cards=(".ic",)):
+        """Load the tester's deck, every node in nodes given by each of cards (.ic, .nodeset) at
+        its value in place of the fixture's hint (no nodes: the fixture's hint)."""
         deck = self.folder / name
-        held = [".param hint=0", ".ic", *(f"+ v({node})={volts:.10g}" for node, volts in sorted(nodes.items()))] if nodes else []
+        held = [".param hint=0"] if nodes else []
+        for card in cards if nodes else ():
+            held += [card, *(f"+ v({node})={volts:.10g}" for node, volts in sorted(nodes.items())
+                             if not DRIVEN.match(node))]
         deck.write_text("\n".join(self.body + held + [".end", ""]))
         self.command(f"source {deck}")
         self.params = {}  # a new circuit, at the fixture's default parameters
@@ -184,18 +232,96 @@ class SpiceTester:
         when first measured (the verification at 20 and 60 C then comes out of that sweep)."""
         self.final.add((level, slope))
 
-    def _sweep(self, level, slope, phase, start, stop, step, keep_nodes):
-        """One dc temperature sweep; {temp: volts of vref} (and every node if keep_nodes)."""
-        if self.loaded != "static.sp":
-            self._load({}, "static.sp")
-        self.set(**code_params(level, slope), ph=phase, chop=0)
-        self.reset()
+    def _newton(self, text, temp=None):
+        """Run an analysis whose first point must come from Newton: a transient op in its place
+        fails it (after a transient op the dc sweep at slow_cold read vref 0.60, 0.69, 0.53,
+        0.73 V at successive 5 K points, doc/notes/314)."""
+        self.reset(newton=True)
+        if temp is not None:
+            self.command(f"option temp={temp}")  # after the reset, which drops it
         self.command("delete all")
-        if not keep_nodes:
-            self.command("save vref xdut.xcore.d xdut.xcore.qb xdut.xcore.run xdut.xcore.p2")
-        raw = self.folder / "sweep.raw"
+        lines = self.command(text)
+        if any("Transient op started" in line for line in lines):
+            raise SimulationError(f"Newton found no first point (while: {text})")
+
+    def _operating_point(self, level, slope, phase, temp):
+        """Every node of one static solution at temp, by Newton: from the fixture's hint, or else
+        from the end state of the transient op (which lands, but is no start for a sweep)."""
+        self._load({}, "static.sp")
+        self.set(**code_params(level, slope), ph=phase, chop=0)
+        try:
+            self._newton("op", temp)
+        except SimulationError as failure:
+            self.log.write(f"tester: {failure}; Newton again from the transient op's end state\n")
+            self.reset(newton=False)
+            self.command(f"option temp={temp}")
+            self.command("delete all")
+            self.command("op")
+            self._load(self._op_nodes(level, slope, phase, temp), "static_top.sp", cards=(".nodeset",))
+            self.set(**code_params(level, slope), ph=phase, chop=0)
+            self._newton("op", temp)
+        return self._op_nodes(level, slope, phase, temp)
+
+    def _op_nodes(self, level, slope, phase, temp):
+        """Every node of the operating point just solved, checked."""
+        raw = self.folder / "op.raw"
         raw.unlink(missing_ok=True)
-        self.command(f"dc temp {start:g} {stop:g} {step:g}")
+        self.command(f"write {raw}")
+        names, rows = read_raw(raw)
+        volts = {name.lower()[2:-1]: value for name, value in zip(names, rows[0])
+                 if name.lower().startswith("v(") and "#" not in name}
+        for name in ("vref", "xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2"):
+            if name not in volts:
+                raise SimulationError(f"the operating point wrote no v({name})")
+        self._check({f"v({name})": volts[name] for name in ("xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2")},
+                    f"operating point at {temp:g} C, level {level}, slope {slope}", phase)
+        return volts
+
+    def _start(self, level, slope):
+        """The temperature every sweep starts from: the first of seed_temps where Newton from the
+        hint solves both phases of this code (kept for the rest of the run)."""
+        if self.start_temp is not None:
+            return self.start_temp
+        for temp in seed_temps(self.home, self.trim_temps):
+            try:
+                seeds = {phase: self._operating_point(level, slope, phase, temp) for phase in (0, 1)}
+            except SimulationError as failure:
+                self.log.write(f"tester: no start at {temp:g} C ({failure})\n")
+                continue
+            for phase, volts in seeds.items():
+                self.starts.setdefault((phase, temp), {})[(level, slope)] = volts
+            self.start_temp = temp
+            return temp
+        raise SimulationError(f"Newton from the hint solved no start temperature of {seed_temps(self.home, self.trim_temps)}")
+
+    def _sweep(self, level, slope, phase, start, stop, step, keep_nodes):
+        """One dc temperature sweep; {temp: volts of vref} (and every node if keep_nodes).
+
+        Its first point is Newton's from a solution at that temperature and phase of the nearest
+        codes solved (continuation in code and temperature; a slope code moves the output about
+        12 level codes), or else from this code's own operating point there."""
+        start = round(float(start), 6)
+        raw = self.folder / "sweep.raw"
+        solved = self.starts.get((phase, start), {})
+        near = sorted(solved, key=lambda code: (12 * abs(code[1] - slope) + abs(code[0] - level), code))
+        seeds = [dict(solved[code], **code_nodes(level, slope, self.vdd)) for code in near[:SEEDS_TRIED]]
+        for k in range(len(seeds) + 1):
+            seed = seeds[k] if k < len(seeds) else self._operating_point(level, slope, phase, start)
+            self._load(seed, "static_seed.sp", cards=(".nodeset",))
+            self.set(**code_params(level, slope), ph=phase, chop=0)
+            raw.unlink(missing_ok=True)
+            try:
+                # the sweep's first point then starts from the op's solution: from the .nodeset
+                # alone Newton failed there at slow_cold (20 down to -40 C) and ran after an op
+                self._newton("op", start)
+                lines = self.command(f"dc temp {start:g} {stop:g} {step:g}")
+                if any("Transient op started" in line for line in lines):
+                    raise SimulationError(f"Newton found no first point (while: dc temp {start:g} {stop:g})")
+                break
+            except SimulationError as failure:
+                if k == len(seeds):
+                    raise
+                self.log.write(f"tester: {failure}; again from the next start\n")
         self.command(f"write {raw}")
         names, rows = read_raw(raw)
         col = {name.lower(): k for k, name in enumerate(names)}
@@ -212,22 +338,24 @@ class SpiceTester:
             self._check({name: row[col[name]] for name in needed[2:]},
                         f"{temp:g} C, level {level}, slope {slope}", phase)
             out[temp] = row[col["v(vref)"]]
+            volts = {name[2:-1]: row[k] for name, k in col.items() if name.startswith("v(") and "#" not in name}
+            if temp == start:
+                self.starts.setdefault((phase, temp), {})[(level, slope)] = volts
             if keep_nodes:
-                nodes[temp] = {name[2:-1]: row[k] for name, k in col.items()
-                               if name.startswith("v(") and "#" not in name}
+                nodes[temp] = volts
         self.counts["sweeps"] += 1
         self.counts["points"] += len(rows)
         return out, nodes
 
     def _characterise(self, level, slope, temps):
         """Both static phases of one code at every temperature in temps (cached), by
-        continuation from the grid point nearest the corner's temperature, where the fixture's
-        hint holds."""
+        continuation from the start temperature (_start)."""
         began = time.monotonic()
         keep = (level, slope) in self.final
         curves = [{}, {}]
+        start = self._start(level, slope)
         for phase in (0, 1):
-            for first, stop, step in temperature_plan(START_STEP_K * round(self.home / START_STEP_K), temps):
+            for first, stop, step in temperature_plan(start, temps):
                 values, nodes = self._sweep(level, slope, phase, first, stop, step, keep and phase == 0)
                 curves[phase].update(values)
                 for temp, volts in nodes.items():
@@ -289,11 +417,14 @@ class SpiceTester:
         began = time.monotonic()
         self._load(dict(nodes, vref=vmean), f"chop_{temp:g}.sp")
         self.set(**code_params(level, slope), ph=0, chop=1)
-        self.reset()
-        self.command(f"option temp={temp_c}")
-        self.command("save vref xdut.xcore.tap")
         stop = settle + window
-        self.command(f"tran 2n {stop:.9g} 0 10n")
+
+        def run():
+            self.command(f"option temp={temp_c}")
+            self.command("save vref xdut.xcore.tap")
+            self.command(f"tran 2n {stop:.9g} 0 10n")
+
+        self._first_point(run)
         self.command(f"meas tran vchop avg v(vref) from={settle:.9g} to={stop:.9g}")
         self.command(f"meas tran vtap avg v(xdut.xcore.tap) from={settle:.9g} to={stop:.9g}")
         vref_mean = parse_value(self.command("print vchop"), "vchop")

@@ -71,7 +71,7 @@ Second round, R1 to R17
    * - R1
      - Chopped output above the static mean (pumped current from the sense tap into A)
      - Equal 0.49 pF cap_cmim reservoirs on both chopper inputs in ``amp_front``; chop prints ``err_in_uv`` = (chopped − static mean)/4.5
-     - chop at tt: +0.046 mV, 10.3 µV at the input (was +0.355 mV); rows ``input_error`` and ``input_error_mismatch``; drawn: ``pump`` −0.001 nA extracted (``signoff/core.toml``, doc/notes/310)
+     - chop at tt: +0.048 mV, 10.7 µV at the input (was +0.355 mV), row ``input_error``; drawn: ``pump`` −0.001 nA extracted (``signoff/core.toml``, doc/notes/310). Open: at ten seeds the chopped level sits +0.11 to +0.55 mV above the static mean, about 0.1 × the raw offset's size whatever its sign (``input_error_mismatch``, 5 of 10 outside ±35 µV; pending)
    * - R2
      - Phases copy clk's duty
      - Divide-by-two first cut drawn, held back (doc/notes/312)
@@ -79,11 +79,11 @@ Second round, R1 to R17
    * - R3
      - vos near zero was a calibration of the replica
      - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - rows ``input_error_slope_codes``, ``offset_slope_codes``; the replica is not re-sized yet
+     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): slope 0 / 15 give 17.4 / 15.4 µV at the input and 15.0 / 9.1 µV offset; the replica is not re-sized
    * - R4
      - Transients stop at xq1; slow_cold too slow
-     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint)
-     - tt records run; the NaN is not bisected (doc/notes/312, ``hbt_nan``)
+     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311)
+     - start-up records ran at slow_cold (10 / 200 µs ramps: 49.9 / 0 µs) and fast_hot (30.5 / 0 µs); the NaN is not bisected (doc/notes/312, ``hbt_nan``)
    * - R5
      - Pending reasons quoted hand runs
      - Reasons restated from this revision's runs
@@ -122,17 +122,17 @@ Second round, R1 to R17
      - —
    * - R14
      - Ripple at 500 kHz
-     - Cc 18 pF puts the crossover near 98 kHz ahead of the divider; ripple read over 2 µs windows
-     - chop at tt 0.0027 mV
+     - Cc 18 pF puts the crossover near 98 kHz ahead of the divider; ripple read over 2 µs windows, each less the line through its neighbours' means (the filter's settling from phase 0 read as ripple, doc/notes/206)
+     - chop at tt, ten seeds: 0.018 to 0.125 mV (the raw peak-to-peak, 0.16 to 1.06 mV, is settling)
    * - R15
      - Sense reservoir and the detector
      - Comes with the divider's slow_cold records
      - open
    * - R16
      - Tester's chopped records used gear
-     - The tester takes the fixture's recipe
-     - the tester's first chopped record ends in a singular matrix with KLU (pending)
+     - The tester takes the fixture's recipe; a chopped record whose Newton start fails is reloaded and started by the transient op alone (doc/notes/311)
+     - trim at tt runs to its end: four chopped records, 232 s
    * - R17
      - Cold static sweeps failed
-     - Sweeps start from the hint on the 5 K grid nearest the corner and continue outwards
-     - tt sweeps ran (20/60 °C); slow_cold not yet seen
+     - A sweep's first point must come from Newton (a transient op there gave values that alternate from point to point); sweeps start at 20 or 60 °C from an op solved by Newton, later ones from the nearest code solved at that temperature; no node that a source drives is given as .nodeset (doc/notes/314)
+     - trim at tt: slope 8, level 34, drift 7.5 ppm/°C, errors +0.09 / +0.01 mV, chopped − static 0.048 mV; at fast_hot Newton solves no static point (pending)

@@ -91,6 +91,35 @@ def test_temperature_plan_walks_out_from_the_corner():
     assert temperature_plan(27.0, [27.0]) == [(27.0, 27.0, 5.0)]
 
 
+def test_code_nodes_put_each_bit_and_its_inverse_at_the_rails():
+    from tester import code_nodes
+    nodes = code_nodes(40, 7, 3.0)  # level 101000, slope 0111
+    assert [nodes[f"lvl{b}"] for b in range(6)] == [0, 0, 0, 3.0, 0, 3.0]
+    assert [nodes[f"slp{b}"] for b in range(4)] == [3.0, 3.0, 3.0, 0]
+    assert nodes["xdut.xcore.xdac.lvl3b"] == 0 and nodes["xdut.xcore.xdac.lvl2b"] == 3.0
+    assert nodes["xdut.xcore.xslp.slp3b"] == 3.0 and nodes["xdut.xcore.xslp.slp0b"] == 0
+    # the other way round
+    nodes = code_nodes(23, 8, 3.0)  # level 010111, slope 1000
+    assert [nodes[f"lvl{b}"] for b in range(6)] == [3.0, 3.0, 3.0, 0, 3.0, 0]
+    assert nodes["xdut.xcore.xslp.slp3b"] == 0 and nodes["slp3"] == 3.0
+    with pytest.raises(ValueError):
+        code_nodes(64, 0, 3.0)
+
+
+def test_sweeps_try_the_trim_temperatures_nearest_first_then_the_corner():
+    from tester import seed_temps
+    assert seed_temps(27.0, (20.0, 60.0)) == [20.0, 60.0, 25.0]
+    assert seed_temps(-40.0, (20.0, 60.0)) == [20.0, 60.0, -40.0]
+    assert seed_temps(105.0, (20.0, 60.0)) == [60.0, 20.0, 105.0]
+    # unequal temperatures in both orders
+    assert seed_temps(105.0, (60.0, 20.0)) == [60.0, 20.0, 105.0]
+    assert seed_temps(-40.0, (60.0, 20.0)) == [20.0, 60.0, -40.0]
+    # the corner's grid point is not tried twice
+    assert seed_temps(20.0, (20.0, 60.0)) == [20.0, 60.0]
+    with pytest.raises(ValueError):
+        seed_temps(27.0, ())
+
+
 @pytest.mark.parametrize("temps", [[20.5], [27.25], [-38.7]])
 def test_temperature_plan_refuses_a_temperature_off_the_grid(temps):
     with pytest.raises(ValueError):

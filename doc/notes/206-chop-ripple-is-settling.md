@@ -20,3 +20,11 @@ such seeds. The true 1 MHz ripple at 2 pF is ≤ 0.06 mV at the seeds looked at.
 the operating point (e.g. a first transient with the filter capacitor's node forced, or the
 filter-lag correction of doc/notes/106 for the level), or measure the ripple as the largest
 peak-to-peak within single periods at the end of the window, with the level from the tap.
+
+**Fix made (benches/chop_run.sp).** The level has the filter-lag correction (doc/notes/106);
+the ripple is now read in each 2 µs window less the straight line through its two neighbours'
+means, which leaves under 1 % of the settling slope. Ten seeds at tt, schematic
+(`signoff sim signoff/bgr.toml chop --corner tt --samples 10`): the raw peak-to-peak of
+0.158 to 1.057 mV became 0.018 to 0.125 mV; the bench also prints `ripple_raw_mv`. A start
+from the static-phase mean (.ic on vref, vg and the Miller node) did not help: the transient op
+relaxes every .ic before t = 0, as above, and at one seed it failed outright.
