@@ -12,6 +12,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONDUCTING_MV = 20.0  # V(d) - V(qb) below this: Q2 off, a dead core (DR5)
 STEPS_K = (1.0, 5.0)  # temperature steps of the continuation
 SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before its own op
+START_TRIES = 1       # start temperatures tried: the first ran at tt and slow_cold, and where it
+                      # failed (fast_hot, the tt seeds) the next two failed as well
 
 
 # nodes that a source of the fixture drives: a .nodeset or .ic there fights the source (hint.py
@@ -278,11 +280,11 @@ class SpiceTester:
         return volts
 
     def _start(self, level, slope):
-        """The temperature every sweep starts from: the first of seed_temps where Newton from the
-        hint solves both phases of this code (kept for the rest of the run)."""
+        """The temperature every sweep starts from: the first of seed_temps (START_TRIES of them)
+        where Newton solves both phases of this code (kept for the rest of the run)."""
         if self.start_temp is not None:
             return self.start_temp
-        for temp in seed_temps(self.home, self.trim_temps):
+        for temp in seed_temps(self.home, self.trim_temps)[:START_TRIES]:
             try:
                 seeds = {phase: self._operating_point(level, slope, phase, temp) for phase in (0, 1)}
             except SimulationError as failure:
@@ -292,7 +294,7 @@ class SpiceTester:
                 self.starts.setdefault((phase, temp), {})[(level, slope)] = volts
             self.start_temp = temp
             return temp
-        raise SimulationError(f"Newton from the hint solved no start temperature of {seed_temps(self.home, self.trim_temps)}")
+        raise SimulationError(f"Newton solved no start at {seed_temps(self.home, self.trim_temps)[:START_TRIES]} C")
 
     def _sweep(self, level, slope, phase, start, stop, step, keep_nodes):
         """One dc temperature sweep; {temp: volts of vref} (and every node if keep_nodes).

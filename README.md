@@ -30,35 +30,38 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-The table below gives the figures of the last landed CI run (**CI** = `signoff run
-signoff/bgr.toml` in `.ci/run`, schematic). This revision changed the amplifier's inputs
-(equal 0.49 pF reservoirs), Cc (18 pF), the simulation recipe and the benches; its single runs
-at tt (`signoff sim signoff/bgr.toml BENCH --corner tt`, schematic) gave vref 0.5991 V, vos
-7.2 µV, chopped minus static mean +0.046 mV (10.3 µV at the input), ripple 0.0027 mV,
-52.2 µA, psrr 67.5 dB, phase margin 85.8°, noise 63.7 nV/√Hz (.noise estimate), start-up
-41.5 µs, enable 43.6 µs and 3.4 nA with en low. The drawn parts are signed off extracted in
-`signoff/core.toml`: ΔV_BE 55.1 mV, R2/R1(8) 5.977, pumped current −0.001 nA at tt.
+Schematic figures of this revision. **S** = `signoff sim signoff/bgr.toml BENCH --corner C`
+(single runs and ten seeds at tt, December 24); **CI** = `signoff run signoff/bgr.toml` in the
+last fresh-clone `.ci/run` of the previous revision, where this one has no run of its own. The
+drawn parts are signed off extracted in `signoff/core.toml` (ΔV_BE 55.1 mV, R2/R1(8) 5.977,
+pumped current −0.001 nA at tt); `signoff/bgr.toml` does not yet simulate them extracted.
 
 | row (limit) | tt | slow_cold | fast_hot | run | stands |
 |---|---|---|---|---|---|
-| vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5994 V | 0.6012 V | 0.5962 V | CI chop | met |
-| residual offset vos (±150 µV) | 0.09 µV | 9.0 µV | −33.5 µV | CI chop | met |
-| output before trim, 10 seeds at tt (no row; level trim ±16 mV) | 0.5826 … 0.6158 V | | | CI chop | — |
-| residual offset, 10 seeds at tt (±150 µV) | −36.5 … +38.7 µV | | | CI chop | met |
-| ripple, 10 seeds at tt (1 mV p-p) | 0.008 … 0.112 mV | | | CI chop | met |
-| ripple, 2 pF (1 mV p-p) | 0.0016 mV | 0.0019 mV | 0.0012 mV | CI chop | met |
-| supply current, clocks included (110 µA, tt) | 52.3 µA | 43.0 µA | 66.0 µA | CI chop | met |
-| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | CI loop (ugf 103 / 112 / 124 kHz: H loop) | met |
+| vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5991 V | 0.6009 V | 0.5959 V | S chop (tt); CI | met |
+| residual offset vos (±150 µV) | 7.2 µV | 5.6 µV | −8.3 µV | S chop (tt); CI | met |
+| residual offset, 10 seeds at tt (±150 µV) | −34.2 … +81.3 µV | | | S chop | met |
+| ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0008 mV | | | S chop | met |
+| ripple, 10 seeds at tt (1 mV p-p) | 0.018 … 0.125 mV | | | S chop | met |
+| chopped − static mean at the input, /4.5 (±35 µV, project) | 10.7 µV | 7.5 µV | −4.6 µV | S chop (tt); CI | met |
+| the same, 10 seeds at tt (±35 µV, project) | −33.5 … +121.6 µV | | | S chop | pending |
+| the same at slope codes 0 / 15 (±35 µV, project) | 17.4 / 15.4 µV | no op / 3.6 µV | 7.2 / −0.9 µV | S chop_at | pending |
+| supply current, clocks included (110 µA, tt) | 52.2 µA | 43.0 µA | 66.0 µA | S chop (tt); CI | met |
+| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | CI loop | met |
 | supply rejection at 10 kHz, both phases (50 dB) | 67.0 dB | 71.6 dB | 66.5 dB | CI psrr | met |
 | output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 66.0 | 47.7 | 81.1 nV/√Hz | CI noise | met |
-| non-overlap gap (3 ns) / make-before-break overlap | 10.7 / 10.7 ns | 9.9 / 9.9 ns | 12.0 / 12.0 ns | CI clkgen | met |
-| start-up after a 10 µs ramp (100 µs) | 40.9 µs | over 30 min a run | 29.5 µs (H); stopped at an HBT in CI | CI startup, H startup | pending |
-| drift after trim, box (30 ppm/°C) | 9.6 | stops | 14.7 | CI trim | pending |
-| drift after trim, seeds that ran (30 ppm/°C) | 10.3 … 21.6 (5 of 6) | stops | 15.7 … 19.3 (3 of 6) | CI trim | pending |
-| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.39 / +0.28 mV | stops | +0.51 / +0.11 mV | CI trim | pending |
-| trimmed error at 20 °C, seeds that ran (±1 mV) | +0.05 … +0.64 mV | stops | +0.52 … +1.24 mV | CI trim | pending |
-| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.38 mV | stops | 0.44 mV | CI trim | pending |
+| start-up after a 10 µs / 200 µs ramp (100 µs) | 41.5 / 0 µs | 49.9 / 0 µs | 30.5 / 0 µs | S startup | met |
+| start-up, 10 µs ramp, 2 seeds a corner (100 µs) | | 30.6 … 50.0 µs over all six | | S startup | met |
+| start-up, clk held low, to static phase 0 (100 µs, project) | 41.4 / 0 µs | 49.8 / 0 µs | 30.2 / 0 µs | S startup_held | met |
+| drift after trim, box (30 ppm/°C) | 7.5 | 17.0 | no value | S trim | pending |
+| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.09 / +0.01 mV | +0.45 / −0.00 mV | no value | S trim | pending |
+| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.048 mV | 0.038 mV | no value | S trim | pending |
+| trim codes found and verified | slope 8, level 34 | slope 7, level 40 | no value | S trim | pending |
+| drift etc. at the mismatch seeds | no value | no value | no value | S trim | pending |
 | model agreement (0.6 mV) | — | — | — | model not built | pending |
+
+The trim bench gives no value where Newton finds no static point (fast_hot, every seed:
+doc/notes/314). `signoff/pending` lists every row not met with its reason.
 
 ## Set-up
 
