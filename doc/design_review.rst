@@ -79,7 +79,7 @@ Second round, R1 to R17
    * - R3
      - vos near zero was a calibration of the replica
      - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): slope 0 / 15 give 17.4 / 15.4 µV at the input and 15.0 / 9.1 µV offset; the replica is not re-sized
+     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): slope 0 / 15 give 17.4 / 15.4 µV at the input and 15.0 / 9.1 µV offset (tt), 7.2 / −0.9 µV and 2.2 / −5.1 µV (fast_hot), slope 15 at slow_cold 3.6 µV and −13.3 µV; slope 0 at slow_cold finds no operating point (pending); the replica is not re-sized
    * - R4
      - Transients stop at xq1; slow_cold too slow
      - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311)
@@ -131,8 +131,8 @@ Second round, R1 to R17
    * - R16
      - Tester's chopped records used gear
      - The tester takes the fixture's recipe; a chopped record whose Newton start fails is reloaded and started by the transient op alone (doc/notes/311)
-     - trim at tt runs to its end: four chopped records, 232 s
+     - CI: the chopped records ran wherever the static sweeps did (four a run, about 60 s each)
    * - R17
      - Cold static sweeps failed
      - A sweep's first point must come from Newton (a transient op there gave values that alternate from point to point); sweeps start at 20 or 60 °C from an op solved by Newton, later ones from the nearest code solved at that temperature; no node that a source drives is given as .nodeset (doc/notes/314)
-     - trim at tt: slope 8, level 34, drift 7.5 ppm/°C, errors +0.09 / +0.01 mV, chopped − static 0.048 mV; at fast_hot Newton solves no static point (pending)
+     - CI: trim runs to its end at tt (slope 8, level 34, drift 7.5 ppm/°C, +0.09 / +0.01 mV, 0.048 mV), at slow_cold (17.0 ppm/°C) and at four of its six seeds (10.1 to 17.7 ppm/°C); at fast_hot, its seeds and the tt seeds Newton converges at no start (pending)

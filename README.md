@@ -30,38 +30,42 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Schematic figures of this revision. **S** = `signoff sim signoff/bgr.toml BENCH --corner C`
-(single runs and ten seeds at tt, December 24); **CI** = `signoff run signoff/bgr.toml` in the
-last fresh-clone `.ci/run` of the previous revision, where this one has no run of its own. The
-drawn parts are signed off extracted in `signoff/core.toml` (ΔV_BE 55.1 mV, R2/R1(8) 5.977,
-pumped current −0.001 nA at tt); `signoff/bgr.toml` does not yet simulate them extracted.
+Schematic figures of the fresh-clone `.ci/run` of this revision (**CI** = `signoff run
+signoff/bgr.toml`, December 24: SIGNOFF OPEN, every failure on `signoff/pending`; 2651 s wall,
+304 CPU-minutes, by bench in [doc/ci-time.md](doc/ci-time.md)). The drawn parts are signed off
+extracted in `signoff/core.toml` (SIGNOFF PASS: ΔV_BE 55.1 mV, R2/R1(8) 5.977, pumped current
+−0.001 nA at tt); `signoff/bgr.toml` does not yet simulate them extracted.
 
-| row (limit) | tt | slow_cold | fast_hot | run | stands |
+| row (limit) | tt | slow_cold | fast_hot | bench | stands |
 |---|---|---|---|---|---|
-| vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5991 V | 0.6009 V | 0.5959 V | S chop (tt); CI | met |
-| residual offset vos (±150 µV) | 7.2 µV | 5.6 µV | −8.3 µV | S chop (tt); CI | met |
-| residual offset, 10 seeds at tt (±150 µV) | −34.2 … +81.3 µV | | | S chop | met |
-| ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0008 mV | | | S chop | met |
-| ripple, 10 seeds at tt (1 mV p-p) | 0.018 … 0.125 mV | | | S chop | met |
-| chopped − static mean at the input, /4.5 (±35 µV, project) | 10.7 µV | 7.5 µV | −4.6 µV | S chop (tt); CI | met |
-| the same, 10 seeds at tt (±35 µV, project) | −33.5 … +121.6 µV | | | S chop | pending |
-| the same at slope codes 0 / 15 (±35 µV, project) | 17.4 / 15.4 µV | no op / 3.6 µV | 7.2 / −0.9 µV | S chop_at | pending |
-| supply current, clocks included (110 µA, tt) | 52.2 µA | 43.0 µA | 66.0 µA | S chop (tt); CI | met |
-| phase margin, both phases (45°) | 86.7° | 86.7° | 85.8° | CI loop | met |
-| supply rejection at 10 kHz, both phases (50 dB) | 67.0 dB | 71.6 dB | 66.5 dB | CI psrr | met |
-| output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 66.0 | 47.7 | 81.1 nV/√Hz | CI noise | met |
-| start-up after a 10 µs / 200 µs ramp (100 µs) | 41.5 / 0 µs | 49.9 / 0 µs | 30.5 / 0 µs | S startup | met |
-| start-up, 10 µs ramp, 2 seeds a corner (100 µs) | | 30.6 … 50.0 µs over all six | | S startup | met |
-| start-up, clk held low, to static phase 0 (100 µs, project) | 41.4 / 0 µs | 49.8 / 0 µs | 30.2 / 0 µs | S startup_held | met |
-| drift after trim, box (30 ppm/°C) | 7.5 | 17.0 | no value | S trim | pending |
-| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.09 / +0.01 mV | +0.45 / −0.00 mV | no value | S trim | pending |
-| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.048 mV | 0.038 mV | no value | S trim | pending |
-| trim codes found and verified | slope 8, level 34 | slope 7, level 40 | no value | S trim | pending |
-| drift etc. at the mismatch seeds | no value | no value | no value | S trim | pending |
+| vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5991 V | 0.6009 V | 0.5959 V | chop | met |
+| residual offset vos (±150 µV) | 7.2 µV | 5.6 µV | −8.3 µV | chop | met |
+| residual offset, 10 seeds at tt (±150 µV) | −34.2 … +81.3 µV | | | chop | met |
+| ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0009 mV | 0.0007 mV | 0.0009 mV | chop | met |
+| ripple, 10 seeds at tt (1 mV p-p) | 0.018 … 0.125 mV | | | chop | met |
+| supply current, clocks included (110 µA, tt) | 52.2 µA | 43.0 µA | 66.0 µA | chop | met |
+| chopped − static mean at the input, /4.5 (±35 µV, project) | 10.3 µV | 7.5 µV | −4.6 µV | chop | met |
+| the same, 10 seeds at tt (±35 µV, project) | −34.0 … +121.4 µV | | | chop | pending |
+| the same at slope codes 0 / 15 (±35 µV, project) | 17.4 / 15.4 µV | no op / 3.6 µV | 7.2 / −0.9 µV | chop_at | pending |
+| phase margin, both phases (45°) | 85.8° | 86.3° | 85.4° | loop | met |
+| supply rejection at 10 kHz, both phases (50 dB) | 67.5 dB | 68.8 dB | 64.2 dB | psrr | met |
+| output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 63.7 | 49.4 | 81.3 nV/√Hz | noise | met |
+| non-overlap gap (3 ns) | 10.7 ns | 9.9 ns | 12.0 ns | clkgen | met |
+| start-up after a 10 µs / 200 µs ramp (100 µs) | 41.5 / 0 µs | 49.9 / 0 µs | 30.5 / 0 µs | startup | met |
+| start-up, 10 µs ramp, 2 seeds a corner (100 µs) | 41.2, 41.6 µs | 49.7, 50.0 µs | 30.9, 30.6 µs | startup | met |
+| start-up with clk held low, to static phase 0 (100 µs, project) | 41.4 / 0 µs | 49.8 / 0 µs | 30.2 / 0 µs | startup_held | met |
+| enable time / current with en low (100 µs / 20 nA, project) | 43.6 µs / 3.4 nA | 51.4 µs / 7.5 nA | 35.4 µs / 6.8 nA | enable | met |
+| drift after trim, box (30 ppm/°C) | 7.5 | 17.0 | no value | trim | pending |
+| drift after trim, 6 seeds a corner (30 ppm/°C) | no value | 10.1 … 17.7 (4 of 6) | no value | trim | pending |
+| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.09 / +0.01 mV | +0.45 / −0.00 mV | no value | trim | pending |
+| the same, seeds | no value | +0.11 … +0.62 / +0.03 … +0.83 mV | no value | trim | pending |
+| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.048 mV | 0.038 mV; seeds 0.10 … 0.91 mV | no value | trim | pending |
+| trim codes found and verified | slope 8, level 34 | slope 7, level 40; 4 of 6 seeds | no value | trim | pending |
 | model agreement (0.6 mV) | — | — | — | model not built | pending |
 
-The trim bench gives no value where Newton finds no static point (fast_hot, every seed:
-doc/notes/314). `signoff/pending` lists every row not met with its reason.
+"No value": the trim bench's static sweeps need a Newton start, and Newton converges at no
+start at fast_hot and at most seeds (doc/notes/314). "No op": chop_at at slow_cold, slope code
+0, finds no operating point. `signoff/pending` holds every row not met with its reason.
 
 ## Set-up
 
