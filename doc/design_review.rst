@@ -79,7 +79,7 @@ Second round, R1 to R17
    * - R3
      - vos near zero was a calibration of the replica
      - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): slope 0 / 15 give 17.4 / 15.4 µV at the input and 15.0 / 9.1 µV offset (tt), 7.2 / −0.9 µV and 2.2 / −5.1 µV (fast_hot), slope 15 at slow_cold 3.6 µV and −13.3 µV; slope 0 at slow_cold finds no operating point (pending); the replica is not re-sized
+     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): in CI slope 0 / 15 give 16.7 / 14.7 µV at the input and 15.0 / 9.1 µV offset (tt), 7.2 / −0.9 µV and 2.2 / −5.1 µV (fast_hot), slope 15 at slow_cold 3.6 µV and −13.3 µV; slope 0 at slow_cold finds no operating point (pending); the replica is not re-sized
    * - R4
      - Transients stop at xq1; slow_cold too slow
      - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311)

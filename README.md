@@ -46,7 +46,7 @@ extracted in `signoff/core.toml` (SIGNOFF PASS: ΔV_BE 55.1 mV, R2/R1(8) 5.977, 
 | supply current, clocks included (110 µA, tt) | 52.2 µA | 43.0 µA | 66.0 µA | chop | met |
 | chopped − static mean at the input, /4.5 (±35 µV, project) | 10.3 µV | 7.5 µV | −4.6 µV | chop | met |
 | the same, 10 seeds at tt (±35 µV, project) | −34.0 … +121.4 µV | | | chop | pending |
-| the same at slope codes 0 / 15 (±35 µV, project) | 17.4 / 15.4 µV | no op / 3.6 µV | 7.2 / −0.9 µV | chop_at | pending |
+| the same at slope codes 0 / 15 (±35 µV, project) | 16.7 / 14.7 µV | no op / 3.6 µV | 7.2 / −0.9 µV | chop_at | pending |
 | phase margin, both phases (45°) | 85.8° | 86.3° | 85.4° | loop | met |
 | supply rejection at 10 kHz, both phases (50 dB) | 67.5 dB | 68.8 dB | 64.2 dB | psrr | met |
 | output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 63.7 | 49.4 | 81.3 nV/√Hz | noise | met |

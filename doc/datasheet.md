@@ -32,7 +32,8 @@ Supply 3.0–3.6 V; junction −40 to 105 °C; corners of the sign-off: tt (3.3 
 ## Electrical characteristics (schematic)
 
 All figures are from the **schematic** (no layout is extracted yet). Runs: **CI** = `signoff run
-signoff/bgr.toml` in `.ci/run` (its table: `build/signoff/bgr/spec/table.md`); **H** = single
+signoff/bgr.toml` in the last landed `.ci/run`, of the revision before the input reservoirs and
+the new recipe (this revision's CI figures are in the README's results table); **H** = single
 runs `signoff sim signoff/bgr.toml BENCH --corner C` made while designing (named in
 doc/notes). tt / slow_cold / fast_hot as in `signoff/bgr.limits.toml`.
 

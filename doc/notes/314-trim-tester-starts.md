@@ -16,8 +16,9 @@ op inside its sweeps, and had started them from the fixture's hint at a temperat
 than the hint's.
 
 **Fix.** `benches/tester.py`: every sweep's first point must come from Newton, and a
-transient op in its place fails the sweep. The start is the first of 20 °C, 60 °C (nearest the
-corner first) and the corner's own grid point where Newton from the hint solves both phases;
+transient op in its place fails the sweep. The start is the trim temperature nearest the
+corner's (20 °C at tt and slow_cold, 60 °C at fast_hot), where Newton from the hint solves both
+phases (60 °C, 20 °C and the corner's own temperature all failed where the first did);
 each later sweep starts from the last solution at its first temperature and phase (another
 code's, as .nodeset), or from this code's own operating point there. Re-measured at tt with the
 sweeps so started: slope code 8, level 32 reads 0.599039 V at 20 °C and 0.598953 V at 60 °C,
