@@ -12,8 +12,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CONDUCTING_MV = 20.0  # V(d) - V(qb) below this: Q2 off, a dead core (DR5)
 STEPS_K = (1.0, 5.0)  # temperature steps of the continuation
 SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before its own op
-START_TRIES = 1       # start temperatures tried: the first ran at tt and slow_cold, and where it
-                      # failed (fast_hot, the tt seeds) the next two failed as well
 
 
 # nodes that a source of the fixture drives: a .nodeset or .ic there fights the source (hint.py
@@ -88,16 +86,14 @@ def filter_settled(vref_mean, tap_mean, r_th, r_f):
     return vref_mean + (1.0 + r_th / r_f) * (tap_mean - vref_mean)
 
 
-def seed_temps(home, trim_temps, grid_k=5.0):
-    """Where the sweeps may start, in the order tried: the trim temperatures, nearest the
-    corner's first, then the grid point nearest the corner's temperature. At slow_cold Newton
+def start_temp(home, trim_temps):
+    """Where the sweeps start: the trim temperature nearest the corner's. At slow_cold Newton
     from the hint solved 20 C and the sweep down to -40 C ran, while the sweep up from -40 C
-    failed at -35 C (doc/notes/314)."""
-    if not trim_temps or not grid_k > 0:
-        raise ValueError("no trim temperature, or a grid step that is not positive")
-    temps = sorted((float(t) for t in trim_temps), key=lambda t: (abs(t - home), t))
-    grid = grid_k * round(float(home) / grid_k)
-    return temps + ([grid] if grid not in temps else [])
+    failed at -35 C; where the first start failed (fast_hot, the seeds) so did 60 C and the
+    corner's own temperature (doc/notes/314)."""
+    if not trim_temps:
+        raise ValueError("no trim temperature to start the sweeps from")
+    return min((float(t) for t in trim_temps), key=lambda t: (abs(t - home), t))
 
 
 def temperature_plan(home, temps, steps=STEPS_K):
@@ -247,25 +243,11 @@ class SpiceTester:
             raise SimulationError(f"Newton found no first point (while: {text})")
 
     def _operating_point(self, level, slope, phase, temp):
-        """Every node of one static solution at temp, by Newton: from the fixture's hint, or else
-        from the end state of the transient op (which lands, but is no start for a sweep)."""
+        """Every node of one static solution at temp, by Newton from the fixture's hint (Newton
+        from the transient op's end state was tried as well and ran in none of 15 CI runs)."""
         self._load({}, "static.sp")
         self.set(**code_params(level, slope), ph=phase, chop=0)
-        try:
-            self._newton("op", temp)
-        except SimulationError as failure:
-            self.log.write(f"tester: {failure}; Newton again from the transient op's end state\n")
-            self.reset(newton=False)
-            self.command(f"option temp={temp}")
-            self.command("delete all")
-            self.command("op")
-            self._load(self._op_nodes(level, slope, phase, temp), "static_top.sp", cards=(".nodeset",))
-            self.set(**code_params(level, slope), ph=phase, chop=0)
-            self._newton("op", temp)
-        return self._op_nodes(level, slope, phase, temp)
-
-    def _op_nodes(self, level, slope, phase, temp):
-        """Every node of the operating point just solved, checked."""
+        self._newton("op", temp)
         raw = self.folder / "op.raw"
         raw.unlink(missing_ok=True)
         self.command(f"write {raw}")
@@ -280,21 +262,14 @@ class SpiceTester:
         return volts
 
     def _start(self, level, slope):
-        """The temperature every sweep starts from: the first of seed_temps (START_TRIES of them)
-        where Newton solves both phases of this code (kept for the rest of the run)."""
-        if self.start_temp is not None:
-            return self.start_temp
-        for temp in seed_temps(self.home, self.trim_temps)[:START_TRIES]:
-            try:
-                seeds = {phase: self._operating_point(level, slope, phase, temp) for phase in (0, 1)}
-            except SimulationError as failure:
-                self.log.write(f"tester: no start at {temp:g} C ({failure})\n")
-                continue
-            for phase, volts in seeds.items():
-                self.starts.setdefault((phase, temp), {})[(level, slope)] = volts
+        """The temperature every sweep starts from (start_temp), with both phases of this code
+        solved there by Newton; kept for the rest of the run."""
+        if self.start_temp is None:
+            temp = start_temp(self.home, self.trim_temps)
+            for phase in (0, 1):
+                self.starts.setdefault((phase, temp), {})[(level, slope)] = self._operating_point(level, slope, phase, temp)
             self.start_temp = temp
-            return temp
-        raise SimulationError(f"Newton solved no start at {seed_temps(self.home, self.trim_temps)[:START_TRIES]} C")
+        return self.start_temp
 
     def _sweep(self, level, slope, phase, start, stop, step, keep_nodes):
         """One dc temperature sweep; {temp: volts of vref} (and every node if keep_nodes).

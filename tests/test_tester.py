@@ -106,18 +106,18 @@ def test_code_nodes_put_each_bit_and_its_inverse_at_the_rails():
         code_nodes(64, 0, 3.0)
 
 
-def test_sweeps_try_the_trim_temperatures_nearest_first_then_the_corner():
-    from tester import seed_temps
-    assert seed_temps(27.0, (20.0, 60.0)) == [20.0, 60.0, 25.0]
-    assert seed_temps(-40.0, (20.0, 60.0)) == [20.0, 60.0, -40.0]
-    assert seed_temps(105.0, (20.0, 60.0)) == [60.0, 20.0, 105.0]
+def test_sweeps_start_at_the_trim_temperature_nearest_the_corner():
+    from tester import start_temp
+    assert start_temp(27.0, (20.0, 60.0)) == 20.0
+    assert start_temp(-40.0, (20.0, 60.0)) == 20.0
+    assert start_temp(105.0, (20.0, 60.0)) == 60.0
     # unequal temperatures in both orders
-    assert seed_temps(105.0, (60.0, 20.0)) == [60.0, 20.0, 105.0]
-    assert seed_temps(-40.0, (60.0, 20.0)) == [20.0, 60.0, -40.0]
-    # the corner's grid point is not tried twice
-    assert seed_temps(20.0, (20.0, 60.0)) == [20.0, 60.0]
+    assert start_temp(105.0, (60.0, 20.0)) == 60.0
+    assert start_temp(-40.0, (60.0, 20.0)) == 20.0
+    # a tie goes to the colder
+    assert start_temp(40.0, (60.0, 20.0)) == 20.0
     with pytest.raises(ValueError):
-        seed_temps(27.0, ())
+        start_temp(27.0, ())
 
 
 @pytest.mark.parametrize("temps", [[20.5], [27.25], [-38.7]])
