@@ -7,8 +7,11 @@ PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := hbt_array core_res amp_front
 BENCHES := chop chop_at trim startup startup_held psrr loop noise clkgen vbe slope_tree enable det
+CROSSINGS     := ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs
+CROSSED       := vbe core_res amp_front slope_tree clkgen psrr loop
+CROSSINGS_OUT ?= build/crossings
 
-.PHONY: help test layout rules signoff hint $(BENCHES)
+.PHONY: help test layout rules signoff hint crossings $(BENCHES)
 
 help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
@@ -17,6 +20,7 @@ help:
 	@echo "make rules           the project's own check of LU.b and wide-metal spacing on them"
 	@echo "make signoff         layout, then signoff run on every configuration in signoff/"
 	@echo "make hint            rewrite the operating-point hint in benches/fixture.sp"
+	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 
 # set up the test environment
@@ -48,6 +52,22 @@ signoff: layout
 
 hint:
 	python3 benches/hint.py
+
+# run the blocks' shortest benches at the crossings, then write their table
+# A bench that stops or misses a row does not stop the loop: the table keeps it as a failure.
+# The detector's rows are judged over ten seeds, so det has its own run with samples.
+crossings:
+	mkdir -p $(CROSSINGS_OUT)
+	(git log -1 --format=%h && git status --porcelain --untracked-files=no) > $(CROSSINGS_OUT)/revision
+	@for corner in $(CROSSINGS); do \
+	  echo "crossings: $$corner"; \
+	  mkdir -p $(CROSSINGS_OUT)/$$corner; \
+	  signoff sim benches/crossings.toml $(CROSSED) --corner $$corner --samples 0 -j 2 \
+	    --out $(CROSSINGS_OUT)/$$corner/nominal | tee $(CROSSINGS_OUT)/$$corner/nominal.log; \
+	  signoff sim benches/crossings.toml det --corner $$corner --samples 10 -j 2 \
+	    --out $(CROSSINGS_OUT)/$$corner/seeds | tee $(CROSSINGS_OUT)/$$corner/seeds.log; \
+	done
+	python3 doc/crossings.py $(CROSSINGS_OUT) --corners $(CROSSINGS) --benches $(CROSSED) det
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT))
