@@ -34,12 +34,20 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # draw the core's parts
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/hbt_array.spice
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
+
+# put the schematic's selft=0 back on the extracted HBTs
+# Magic's netlist carries no instance parameters, and the kit's default self-heating makes the
+# zero-current dummies end every whole-circuit operating point in a NaN.
+build/layout/hbt_array.spice: build/layout/hbt_array.gds
+	signoff extract signoff/core.toml hbt_array --to build/layout/magic
+	sed -E 's/^(X[^ ]+ .* npn13g2 .*)$$/\1 selft=0/I' build/layout/magic/hbt_array.spice > $@
+	grep -qi 'selft=0' $@
 
 rules: layout $(PYTHON)
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)

@@ -79,6 +79,8 @@ xen1 vg en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xen2 x en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 
 * ---- estimated wire loads
+* x and y lie outside amp_front, and s is the route from the tail to it, so all three stay
+* when amp_front is simulated from its layout.
 xcw_x x vss cparasitic c=10f
 xcw_y y vss cparasitic c=10f
 xcw_s s vss cparasitic c=5f

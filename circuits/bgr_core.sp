@@ -28,6 +28,8 @@ xdac out lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 tap vdd vss level_dac
 xf tap vref vss out_filter
 
 * estimate wire loads between blocks (0.1 fF/um of Metal2 over the expected route)
+* These are routes outside the blocks, which no layout holds yet, so they stay when the drawn
+* parts are simulated from their layout. They go once the top cell is drawn and extracted.
 xcw_vga vga vss cparasitic c=5f
 xcw_vg vg vss cparasitic c=20f
 xcw_a a vss cparasitic c=15f
