@@ -333,8 +333,9 @@ written as failed, never left out."""
 RESULTS = """\
 ## Results
 
-Schematic figures from `make crossings CROSSINGS_OUT={out}` at revision {revision}{tree}
-(tracked files at the run's start). The page was written by
+Figures from `make crossings CROSSINGS_OUT={out}` at revision {revision}{tree}
+(tracked files at the run's start). hbt_array, core_res and amp_front are simulated from their
+extracted layout, as `signoff/bgr.toml` lists them, and the other blocks from their schematics. The page was written by
 `python3 doc/crossings.py {out} --corners {corners} --benches {benches}`.
 Of the {count} benches and crossings, {failed} failed or missed a row.
 
