@@ -38,6 +38,8 @@ alterparam toff = 115u
 alterparam chop = 1
 reset
 save vref vsup#branch
+* Keep the fixture's reltol of 1e-4 here, because with 1e-3 the record stopped at xq1 at tt,
+* moved ten_us at fast_hot and moved ipd_na by 5 to 7 % (doc/notes/316).
 tran 2n 130u 0 10n uic
 let fail = $fails
 let vfin = ($vstat0 + $vstat1)/2

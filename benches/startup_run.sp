@@ -44,6 +44,8 @@ alterparam chop = 1
 alterparam tclk = $&tclkabs
 reset
 save vref xdut.xcore.xsu.k
+* Keep the fixture's reltol of 1e-4 here, because with 1e-3 the record stopped at xq1 in 6 of
+* 12 runs and moved vend in 3 others (doc/notes/316).
 tran 2n $&tend 0 10n uic
 let fail = $fails
 let vfin = ($vstat0 + $vstat1)/2

@@ -30,42 +30,47 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Schematic figures of the fresh-clone `.ci/run` of this revision (**CI** = `signoff run
-signoff/bgr.toml`, December 24: SIGNOFF OPEN, every failure on `signoff/pending`; 2651 s wall,
-304 CPU-minutes, by bench in [doc/ci-time.md](doc/ci-time.md)). The drawn parts are signed off
-extracted in `signoff/core.toml` (SIGNOFF PASS: ΔV_BE 55.1 mV, R2/R1(8) 5.977, pumped current
-−0.001 nA at tt); `signoff/bgr.toml` does not yet simulate them extracted.
+Figures of the fresh-clone `.ci/run` of this revision (**CI** = `signoff run
+signoff/bgr.toml`, December 24: SIGNOFF OPEN, every failure on `signoff/pending`; wall and CPU
+time, by bench, in [doc/ci-time.md](doc/ci-time.md)). The three drawn parts of the core
+(`hbt_array`, `core_res`, `amp_front`) are simulated from their extracted layout in every
+whole-circuit bench, the other blocks from their schematics; signoff labels such figures
+"schematic" because not every cell is drawn. The drawn parts alone are signed off in
+`signoff/core.toml` (SIGNOFF PASS: ΔV_BE 55.1 mV, R2/R1(8) 5.977, pumped current −0.001 nA at tt).
 
 | row (limit) | tt | slow_cold | fast_hot | bench | stands |
 |---|---|---|---|---|---|
 | vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5991 V | 0.6009 V | 0.5959 V | chop | met |
-| residual offset vos (±150 µV) | 7.2 µV | 5.6 µV | −8.3 µV | chop | met |
-| residual offset, 10 seeds at tt (±150 µV) | −34.2 … +81.3 µV | | | chop | met |
-| ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0009 mV | 0.0007 mV | 0.0009 mV | chop | met |
-| ripple, 10 seeds at tt (1 mV p-p) | 0.018 … 0.125 mV | | | chop | met |
-| supply current, clocks included (110 µA, tt) | 52.2 µA | 43.0 µA | 66.0 µA | chop | met |
-| chopped − static mean at the input, /4.5 (±35 µV, project) | 10.3 µV | 7.5 µV | −4.6 µV | chop | met |
-| the same, 10 seeds at tt (±35 µV, project) | −34.0 … +121.4 µV | | | chop | pending |
-| the same at slope codes 0 / 15 (±35 µV, project) | 16.7 / 14.7 µV | no op / 3.6 µV | 7.2 / −0.9 µV | chop_at | pending |
-| phase margin, both phases (45°) | 85.8° | 86.3° | 85.4° | loop | met |
-| supply rejection at 10 kHz, both phases (50 dB) | 67.5 dB | 68.8 dB | 64.2 dB | psrr | met |
+| residual offset vos (±150 µV) | 4.4 µV | 2.8 µV | −9.1 µV | chop | met |
+| residual offset, 10 seeds at tt (±150 µV) | −35.3 … +58.5 µV | | | chop | met |
+| ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0006 mV | 0.0005 mV | 0.0007 mV | chop | met |
+| ripple, 10 seeds at tt (1 mV p-p) | 0.002 … 0.080 mV | | | chop | met |
+| supply current, clocks included (110 µA, tt) | 52.5 µA | | | chop | met |
+| chopped − static mean at the input, /4.5 (±35 µV, project) | 7.3 µV | 4.3 µV | −5.3 µV | chop | met |
+| the same, 10 seeds at tt (±35 µV, project) | −29.2 … +71.3 µV | | | chop | pending |
+| the same at slope codes 0 / 15 (±35 µV, project) | 13.8 / 11.4 µV | no op / 0.2 µV | 6.3 / −1.6 µV | chop_at | pending |
+| phase margin, both phases (45°) | 85.7° | 86.2° | 85.3° | loop | met |
+| supply rejection at 10 kHz, both phases (50 dB) | 67.4 dB | 68.8 dB | 64.2 dB | psrr | met |
 | output noise at 100 kHz, .noise estimate in a static phase (250 nV/√Hz, stretch) | 63.7 | 49.4 | 81.3 nV/√Hz | noise | met |
 | non-overlap gap (3 ns) | 10.7 ns | 9.9 ns | 12.0 ns | clkgen | met |
 | start-up after a 10 µs / 200 µs ramp (100 µs) | 41.5 / 0 µs | 49.9 / 0 µs | 30.5 / 0 µs | startup | met |
-| start-up, 10 µs ramp, 2 seeds a corner (100 µs) | 41.2, 41.6 µs | 49.7, 50.0 µs | 30.9, 30.6 µs | startup | met |
-| start-up with clk held low, to static phase 0 (100 µs, project) | 41.4 / 0 µs | 49.8 / 0 µs | 30.2 / 0 µs | startup_held | met |
-| enable time / current with en low (100 µs / 20 nA, project) | 43.6 µs / 3.4 nA | 51.4 µs / 7.5 nA | 35.4 µs / 6.8 nA | enable | met |
+| start-up, 10 µs ramp, 2 seeds a corner (100 µs) | 41.5, 41.5 µs | 50.0, 49.9 µs | 30.6, 30.5 µs | startup | met |
+| start-up with clk held low, to static phase 0 (100 µs, project) | 41.3 / 0 µs | 49.7 / 0 µs | 30.2 / 0 µs | startup_held | met |
+| enable time / current with en low (100 µs / 20 nA, project) | 43.3 µs / 3.3 nA | 51.4 µs / 4.6 nA | 35.4 µs / 6.7 nA | enable | met |
 | drift after trim, box (30 ppm/°C) | 7.5 | 17.0 | no value | trim | pending |
-| drift after trim, 6 seeds a corner (30 ppm/°C) | no value | 10.1 … 17.7 (4 of 6) | no value | trim | pending |
-| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.09 / +0.01 mV | +0.45 / −0.00 mV | no value | trim | pending |
-| the same, seeds | no value | +0.11 … +0.62 / +0.03 … +0.83 mV | no value | trim | pending |
-| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.048 mV | 0.038 mV; seeds 0.10 … 0.91 mV | no value | trim | pending |
+| drift after trim, 6 seeds a corner (30 ppm/°C) | no value | 7.5 … 17.8 (4 of 6) | no value | trim | pending |
+| trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.08 / −0.00 mV | +0.44 / −0.02 mV | no value | trim | pending |
+| the same, seeds | no value | −0.03 … +0.61 / −0.18 … +0.38 mV | no value | trim | pending |
+| chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.038 mV | 0.024 mV; seeds 0.25 … 0.52 mV | no value | trim | pending |
 | trim codes found and verified | slope 8, level 34 | slope 7, level 40; 4 of 6 seeds | no value | trim | pending |
 | model agreement (0.6 mV) | — | — | — | model not built | pending |
 
-"No value": the trim bench's static sweeps need a Newton start, and Newton converges at no
-start at fast_hot and at most seeds (doc/notes/314). "No op": chop_at at slow_cold, slope code
-0, finds no operating point. `signoff/pending` holds every row not met with its reason.
+"No value": the trim bench's static sweeps need a Newton start, and the 16 dummy HBTs of the
+array, at zero base-emitter bias, stop ngspice's Newton at fast_hot and at most seeds
+(doc/notes/317). "No op": chop_at at slow_cold, slope code 0, finds no operating point. The
+chopped error at the seeds is the chopper's residual offset (doc/notes/315). The blocks'
+shortest benches at the crossings of the ranges are in [doc/crossings.md](doc/crossings.md).
+`signoff/pending` holds every row not met with its reason.
 
 ## Set-up
 
@@ -77,7 +82,8 @@ Two commands, from a clone (the machine needs ngspice, Magic, the IHP SG13G2 kit
 
 `make BENCH CORNER=slow_cold` runs any other bench at one corner (`make help` lists them),
 `make layout` draws the core's three parts and `make rules` checks two of the kit's layout
-rules on them with the project's own script. `bash .ci/run` is the whole of CI: it installs
+rules on them with the project's own script. `make crossings` runs each block's shortest bench
+at the crossings of the ranges and writes [doc/crossings.md](doc/crossings.md). `bash .ci/run` is the whole of CI: it installs
 what it uses, runs `make test` and `make rules`, runs `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending` with its wall and CPU time.
 
@@ -98,6 +104,6 @@ list of what is not met or not yet built, which CI prints.
 | `benches/` | ngspice decks of the rows, `fixture.sp` (pins, recipe, generated hint), `hint.py`, `trim.py` and its transistor tester `tester.py` |
 | `layout/` | Magic Tcl of the three drawn parts, their PNGs, `rules.py` (LU.b and wide-metal spacing) |
 | `trim/` | the production procedure |
-| `signoff/` | `bgr.toml` (schematic), `core.toml` (drawn parts, extracted), `bgr.limits.toml` (locked rows), `pending` |
+| `signoff/` | `bgr.toml` (whole reference, drawn parts extracted), `core.toml` (drawn parts alone, extracted), `bgr.limits.toml` (locked rows), `pending` |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted faults |
 | `doc/` | datasheet, review tables, design notes (`doc/notes/`) |
