@@ -30,9 +30,10 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the fresh-clone `.ci/run` of this revision (**CI** = `signoff run
-signoff/bgr.toml`, December 24: SIGNOFF OPEN, every failure on `signoff/pending`; wall and CPU
-time, by bench, in [doc/ci-time.md](doc/ci-time.md)). The three drawn parts of the core
+Figures of the fresh-clone `.ci/run` of 81e43b6 (**CI** = `signoff run signoff/bgr.toml`,
+December 24): SIGNOFF OPEN, every failure on `signoff/pending`. Wall and CPU time, by bench,
+are in [doc/ci-time.md](doc/ci-time.md). The commits after that run change no circuit and no bench's behaviour.
+The three drawn parts of the core
 (`hbt_array`, `core_res`, `amp_front`) are simulated from their extracted layout in every
 whole-circuit bench, the other blocks from their schematics; signoff labels such figures
 "schematic" because not every cell is drawn. The drawn parts alone are signed off in

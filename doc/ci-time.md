@@ -1,6 +1,6 @@
 # CI time by bench
 
-CPU time by bench of the fresh-clone `.ci/run` of December 24 (this revision, 8 cores: wall
+CPU time by bench of the fresh-clone `.ci/run` of 81e43b6 on December 24 (8 cores: wall
 2471 s, CPU 274 min as `.ci/run` printed it, pytest, layout and the faults included). The
 three drawn parts of the core are simulated from their extracted layout. Each run is one
 single-thread ngspice, so its wall time from deck to log's last write is its CPU time. The

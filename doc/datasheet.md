@@ -7,8 +7,9 @@ MOS, npn13G2, rppd, cap_cmim).
 
 **Status of the figures.** Every figure here comes from the **schematic** (hand-written
 SPICE, estimated wire loads, junction areas as the kit computes them), simulated in ngspice
-at the corners of `signoff/bgr.limits.toml`; nothing is drawn or extracted yet, and the
-real-number model does not exist yet. Each figure names its run. "CI" means `signoff run
+at the corners of `signoff/bgr.limits.toml`, in a revision before the drawn parts were
+simulated extracted; the real-number model does not exist yet. The README's results table
+holds the current CI figures, with the three drawn parts extracted. Each figure names its run. "CI" means `signoff run
 signoff/bgr.toml` as `.ci/run` runs it (table in `build/signoff/bgr/spec/table.md` of that
 run); other runs are `signoff sim signoff/bgr.toml BENCH --corner C` as named. What is not met
 is listed in `signoff/pending`.

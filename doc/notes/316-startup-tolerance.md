@@ -17,10 +17,7 @@ Every figure below is from the schematic of every block, at revision b42c9ee (fi
 itl1 = 1000, before the extracted parts of c10fb09). The decks were written by
 `signoff sim signoff/bgr.toml BENCH --corner C --at tramp=R --samples 0` and run by hand with
 ngspice-45 on one thread, with the option line added before `tran` for 1e-3 and `rusage all`
-after the operating points and after the record. The runs are in
-`/work/runs/startup/RECORD_e4` and `RECORD_e3` (for example `held_fh_200_e3`). The 1e-4
-startup record at slow_cold with the 200 µs ramp is the `signoff sim` run
-`/work/runs/startup/s_sc_200_e4`, timed with the shell's `time`. A figure of 1000 µs is the
+after the operating points and after the record. The run folders were kept outside the repository. A figure of 1000 µs is the
 deck's mark of a failed record. CPU is user plus system time of the whole run, and "op" is
 the time spent up to the record (both static phases). Points are ngspice's transient time
 points, rejected ones in parentheses.

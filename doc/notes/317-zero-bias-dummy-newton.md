@@ -1,7 +1,7 @@
 # 317: Newton stops at the dummy HBTs
 
-**Seen.** Hand decks in the trim tester's form (whole bgr, fixture hint, `optran 1 0 0`, op
-only; schematic). At fast_hot, Newton failed at 60 and 105 °C even from an exact seed (every
+**Seen.** Hand ngspice decks in the trim tester's form (whole bgr, fixture hint, `optran 1 0 0`,
+op only; schematic of every block at b42c9ee; the decks were not kept in the repository). At fast_hot, Newton failed at 60 and 105 °C even from an exact seed (every
 node of the transient op's solution as `.nodeset`), with reltol 1e-3, abstol 1e-9 and vntol
 1e-5, or gmin 1e-10; where it fails its last iterate is a NaN (vdd reads nan) and the
 transient op that follows is what solves. Replacing blocks by sources at their solved pin
@@ -37,3 +37,12 @@ where Newton converges it takes far fewer iterations, and where the dummies stop
 transient op starts after 12–17 s instead of 36–39 s, with the same solutions (vref within
 1 µV at the six cases above). The trim bench still needs a Newton start for its static sweeps
 (doc/notes/314), so it gives no value where the dummies stop Newton (fast_hot and most seeds).
+
+**Also, extracted.** Magic's netlist of `hbt_array` carries no instance parameters, so its
+npn13G2 take the kit's default self-heating. With the three drawn parts extracted, every
+whole-circuit operating point at tt ended in a NaN ("The temperature limiting function
+received NaN", then "timestep too small"); with `selft = 0` put back on the dummies alone it
+converged. `make layout` therefore writes `build/layout/hbt_array.spice`, the extraction with
+the schematic's `selft = 0` on every device, and `signoff/bgr.toml` simulates that netlist.
+In a hand deck at tt (extracted, dummies at selft = 0) self-heating of Q1 and Q2 moved vref by
+-0.11 mV, which the level trim absorbs.
