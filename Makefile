@@ -41,13 +41,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
-# put the schematic's selft=0 back on the extracted HBTs
+# put the schematic's selft=0 back on the extracted HBTs, dummies named as in the schematic
 # Magic's netlist carries no instance parameters, and the kit's default self-heating makes the
-# zero-current dummies end every whole-circuit operating point in a NaN.
+# zero-current dummies end every whole-circuit operating point in a NaN. The benches set the
+# dummies' junctions off by name (xd01 to xd16) before each operating point.
 build/layout/hbt_array.spice: build/layout/hbt_array.gds
 	signoff extract signoff/core.toml hbt_array --to build/layout/magic
-	sed -E 's/^(X[^ ]+ .* npn13g2 .*)$$/\1 selft=0/I' build/layout/magic/hbt_array.spice > $@
-	grep -qi 'selft=0' $@
+	awk 'tolower($$0) ~ /^x[^ ]+ .* npn13g2( |$$)/ { $$0 = $$0 " selft=0"; \
+	    if (tolower($$2 $$3 $$4 $$5) == "vssvssvssvss") $$1 = sprintf("Xd%02d", ++dummies) } \
+	  { print }' build/layout/magic/hbt_array.spice > $@
+	test $$(grep -ci 'selft=0' $@) -eq 25
+	test $$(grep -c '^Xd[0-9][0-9] ' $@) -eq 16
 
 rules: layout $(PYTHON)
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/layout/%.gds)

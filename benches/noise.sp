@@ -16,6 +16,10 @@ xrtest rt 0 0 rppd w=1u l=384.4u b=0
 .control
 * solve the static phase from the hint and check it
 optran 1 0 0 50n 100u 0
+* dummy HBTs start off (doc/notes/319)
+foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+  alter $dummy off = 1
+end
 op
 let reached = v(xdut.xcore.p2) gt v(vdd)/2
 let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000
@@ -32,6 +36,9 @@ end
 * pair's flicker counts in full, and the figure is a pessimistic estimate.
 reset
 optran 1 0 0 50n 100u 0
+foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+  alter $dummy off = 1
+end
 alter vsup acmag=1
 noise v(vref) vsup dec 10 100 100k 1
 setplot noise1
@@ -48,6 +55,9 @@ echo "vn1k_nv = $&vn1k_nv"
 * check that the kit's rppd makes thermal noise (1.00 against sqrt(4kTR) at 27 C)
 reset
 optran 1 0 0 50n 100u 0
+foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+  alter $dummy off = 1
+end
 alter vsup acmag=1
 noise v(rt) vsup dec 1 1k 1k 1
 setplot noise3

@@ -10,6 +10,10 @@ xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 .control
 * solve the static phase from the hint and check it
 optran 1 0 0 50n 100u 0
+* dummy HBTs start off (doc/notes/319)
+foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+  alter $dummy off = 1
+end
 op
 let reached = v(xdut.xcore.p2) gt v(vdd)/2
 let vvref = v(vref)
@@ -28,6 +32,9 @@ end
 * reset avoids it.
 reset
 optran 1 0 0 50n 100u 0
+foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+  alter $dummy off = 1
+end
 alter vsup acmag=1
 ac dec 10 10 10meg
 let rej = -db(v(vref)/v(vdd))

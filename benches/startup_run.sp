@@ -21,6 +21,10 @@ foreach phase 0 1
   alterparam ph = $phase
   reset
   optran 1 0 0 50n 100u 0
+  * dummy HBTs start off (doc/notes/319)
+  foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
+    alter $dummy off = 1
+  end
   op
   let reached = v(xdut.xcore.p2) gt v(vdd)/2
   let vstat = v(vref)

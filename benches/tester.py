@@ -201,6 +201,10 @@ class SpiceTester:
         self.command("reset")
         self.command(f"optran {int(newton)} 0 0 50n 100u 0")
 
+        # dummy HBTs start off (the fixture's lists, doc/notes/319)
+        self.command("foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6\n"
+                     "  alter $dummy off = 1\nend")
+
     def _check(self, values, where, phase):
         """Fail unless the core conducts, the detector has released and the divider holds phase."""
         vdc = (values["v(xdut.xcore.d)"] - values["v(xdut.xcore.qb)"]) * 1e3
@@ -243,11 +247,26 @@ class SpiceTester:
             raise SimulationError(f"Newton found no first point (while: {text})")
 
     def _operating_point(self, level, slope, phase, temp):
-        """Every node of one static solution at temp, by Newton from the fixture's hint (Newton
-        from the transient op's end state was tried as well and ran in none of 15 CI runs)."""
+        """Every node of one static solution at temp, by Newton from the fixture's hint, or else
+        by Newton from the transient op's end state that ngspice reached in its place (with the
+        dummy HBTs off, doc/notes/319; the mismatch seeds at fast_hot needed it)."""
         self._load({}, "static.sp")
         self.set(**code_params(level, slope), ph=phase, chop=0)
-        self._newton("op", temp)
+        try:
+            self._newton("op", temp)
+        except SimulationError as failure:
+            self.log.write(f"tester: {failure}; again from the transient op's end state\n")
+            seed = self._written()
+            self._load(seed, "static_seed.sp", cards=(".nodeset",))
+            self.set(**code_params(level, slope), ph=phase, chop=0)
+            self._newton("op", temp)
+        volts = self._written()
+        self._check({f"v({name})": volts[name] for name in ("xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2")},
+                    f"operating point at {temp:g} C, level {level}, slope {slope}", phase)
+        return volts
+
+    def _written(self):
+        """Every node voltage of the last operating point."""
         raw = self.folder / "op.raw"
         raw.unlink(missing_ok=True)
         self.command(f"write {raw}")
@@ -257,8 +276,8 @@ class SpiceTester:
         for name in ("vref", "xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2"):
             if name not in volts:
                 raise SimulationError(f"the operating point wrote no v({name})")
-        self._check({f"v({name})": volts[name] for name in ("xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2")},
-                    f"operating point at {temp:g} C, level {level}, slope {slope}", phase)
+        if any(math.isnan(value) for value in volts.values()):
+            raise SimulationError("the operating point holds a NaN")
         return volts
 
     def _start(self, level, slope):

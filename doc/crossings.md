@@ -61,10 +61,10 @@ written as failed, never left out.
 
 ## Results
 
-Figures from `make crossings CROSSINGS_OUT=/work/runs/me/cross2` at revision 1888ab7, with uncommitted changes to benches/enable.sp, benches/startup_run.sp
+Figures from `make crossings CROSSINGS_OUT=/work/runs/s7/cross` at revision 58434bc, with uncommitted changes to Makefile, benches/chop_run.sp, benches/enable.sp, benches/fixture.sp, benches/loop.sp, benches/noise.sp, benches/psrr.sp, benches/startup_run.sp, benches/tester.py
 (tracked files at the run's start). hbt_array, core_res and amp_front are simulated from their
 extracted layout, as `signoff/bgr.toml` lists them, and the other blocks from their schematics. The page was written by
-`python3 doc/crossings.py /work/runs/me/cross2 --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det`.
+`python3 doc/crossings.py /work/runs/s7/cross --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det`.
 Of the 40 benches and crossings, 4 failed or missed a row.
 
 Figures are the benches' own `name = value` lines, as printed (ngspice's padded `meas` lines are
@@ -136,7 +136,7 @@ and greatest over the seeds. A row cell gives the worst value and signoff's verd
 
 | Crossing | Runs | phase | vref_op | vdc_mv | psrr_db | psrr_lf_db | psrr_100k_db | psrr (at least 50 dB) | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 0.595902 / 0.595902 | 90.5199 / 90.5195 | 68.4307 / 68.4291 | 104.173 / 104.489 | 49.52 / 49.5217 | 68.429 met | met |
+| ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 68.5232 / 68.5181 | 107.841 / 107.835 | 49.5589 / 49.5585 | 68.518 met | met |
 | ss_3v6_m40c | phase 0 / phase 1 | – / – | – / – | – / – | – / – | – / – | – / – | – not measured | failed (phase 0, phase 1): Error: Transient op failed, timestep too small |
 | ss_3v0_105c | phase 0 / phase 1 | 0 / – | 0.602542 / – | 90.413 / – | 66.1775 / – | 106.06 / – | 49.689 / – | – not measured | failed (phase 1): Error: Transient op failed, timestep too small |
 | ss_bcs | phase 0 / phase 1 | 0 / 1 | 0.596877 / 0.596877 | 54.5576 / 54.5576 | 71.922 / 71.9158 | 111.958 / 111.95 | 50.893 / 50.8927 | 71.916 met | met |
@@ -146,7 +146,7 @@ and greatest over the seeds. A row cell gives the worst value and signoff's verd
 
 | Crossing | Runs | phase | vg_op | vref_op | vdc_mv | pm_deg | ugf_khz | gain_db | phase_margin (at least 45 deg) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 1.7509 / 1.7509 | 0.595902 / 0.595902 | 90.5199 / 90.5195 | 85.1482 / 85.1412 | 106.197 / 106.259 | 100.555 / 100.56 | 85.141 met | met |
+| ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 1.7509 / 1.7509 | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 85.1002 / 85.0965 | 107.077 / 107.077 | 100.628 / 100.628 | 85.097 met | met |
 | ss_3v6_m40c | phase 0 / phase 1 | – / – | – / – | – / – | – / – | – / – | – / – | – / – | – not measured | failed (phase 0, phase 1): Error: Transient op failed, timestep too small |
 | ss_3v0_105c | phase 0 / phase 1 | – / 1 | – / 1.66946 | – / 0.602469 | – / 90.3328 | – / 86.1373 | – / 65.2381 | – / 96.312 | – not measured | failed (phase 0): Error: Transient op failed, timestep too small |
 | ss_bcs | phase 0 / phase 1 | 0 / 1 | 1.57048 / 1.57048 | 0.596877 / 0.596877 | 54.5576 / 54.5576 | 85.3579 / 85.354 | 131.611 / 131.611 | 102.426 / 102.426 | 85.354 met | met |
