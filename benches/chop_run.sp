@@ -5,6 +5,11 @@
 .include fixture.sp
 xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 
+* tighter abstol for the chopped record
+* With the default 1e-12 the record at tt seed 9 stopped with a NaN at a clk edge (5.75 us); with
+* 1e-13 it ran in the same CPU time (doc/notes/320).
+.options abstol=1e-13
+
 
 * codes and clk duty of this run
 .param cduty={clkduty}

@@ -19,6 +19,8 @@ END = "* ---- end of generated hint"
 # Their extracted netlists name these nodes otherwise, and an .ic on a node that is not there
 # voids the run (hbt_array as xq, core_res as xr, amp_front as xamp.xfr).
 DRAWN = ("xdut.xcore.xq.", "xdut.xcore.xr.", "xdut.xcore.xamp.xfr.")
+SLOPES = (8, 0, 15)   # mid code first, then the end codes of chop_at
+OVERRIDE_V = 1e-3     # end codes' nodes further than this from the mid code's
 MODEL_FILES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
                ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
                ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}"))
@@ -37,16 +39,21 @@ def header(corner):
     return lines + [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
 
 
-def deck(corner, phase, folder):
+def slope_bits(slope):
+    return {f"s{bit}": (slope >> bit) & 1 for bit in range(4)}
+
+
+def deck(corner, phase, slope, folder):
     cells = sorted(path for path in (ROOT / "circuits").glob("*.sp"))
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
     start, stop = fixture.find(BEGIN), fixture.find(END)
     if start >= 0 and stop > start:
         fixture = fixture[:start] + fixture[stop + len(END):]
-    lines = [f"hint: power-up of bgr at {corner['name']}, phase {phase}", *header(corner),
+    lines = [f"hint: power-up of bgr at {corner['name']}, phase {phase}, slope code {slope}", *header(corner),
              *(f".include {path}" for path in cells), fixture,
              "xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr",
              f".param vs0=0 ph={phase}",
+             ".param " + " ".join(f"{name}={bit}" for name, bit in slope_bits(slope).items()),
              ".control", "set num_threads=1", "set filetype=ascii",
              "tran 10n 100u 99.9u 10n uic", "write hint.raw", ".endc", ".end"]
     path = folder / "hint.sp"
@@ -54,19 +61,20 @@ def deck(corner, phase, folder):
     return path
 
 
-def power_up(corner, phase):
-    folder = ROOT / "build" / "hint" / f"{corner['name']}_{phase}"
+def power_up(corner, phase, slope):
+    folder = ROOT / "build" / "hint" / f"{corner['name']}_{phase}_s{slope}"
     folder.mkdir(parents=True, exist_ok=True)
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = pathlib.Path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     text = init.read_text().replace("$PDK_ROOT", root).replace("$PDK", "ihp-sg13g2")
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    path = deck(corner, phase, folder)
-    print(f"hint: {corner['name']} phase {phase}: power-up", flush=True)
+    path = deck(corner, phase, slope, folder)
+    where = f"{corner['name']} phase {phase} slope {slope}"
+    print(f"hint: {where}: power-up", flush=True)
     run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise RuntimeError(f"{corner['name']} phase {phase}: ngspice failed, see {folder / 'run.log'}")
+        raise RuntimeError(f"{where}: ngspice failed, see {folder / 'run.log'}")
     names, rows = read_raw(folder / "hint.raw")
     last = {name.lower(): value for name, value in zip(names, rows[-1])}
     nodes = {name[2:-1]: value for name, value in last.items()
@@ -75,8 +83,8 @@ def power_up(corner, phase):
     vdc = (nodes["xdut.xcore.d"] - nodes["xdut.xcore.qb"]) * 1e3
     reached = int(nodes["xdut.xcore.p2"] > corner["vdd"] / 2)
     if vdc < 20 or reached != phase:
-        raise RuntimeError(f"{corner['name']} phase {phase}: V(d) - V(qb) = {vdc:.1f} mV, phase {reached}")
-    print(f"hint: {corner['name']} phase {phase}: vref {nodes['vref']:.4f} V, V(d) - V(qb) {vdc:.1f} mV", flush=True)
+        raise RuntimeError(f"{where}: V(d) - V(qb) = {vdc:.1f} mV, phase {reached}")
+    print(f"hint: {where}: vref {nodes['vref']:.4f} V, V(d) - V(qb) {vdc:.1f} mV", flush=True)
     return nodes
 
 
@@ -95,14 +103,10 @@ def initial(nodes):
     return lines
 
 
-def main():
-    table = corners()
-    jobs = [(corner, phase) for corner in table for phase in (0, 1)]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(6, os.cpu_count() or 1)) as pool:
-        solved = dict(zip(((c["name"], p) for c, p in jobs), pool.map(lambda job: power_up(*job), jobs)))
-
-    # pick the block by supply (corners differ in vdd) and by phase
-    block = [BEGIN, ".if (hint > 0.5)"]
+def by_supply(table, solved, slope, mid=None):
+    """One .if chain on vdd (the corners differ in supply) and phase; with mid, only the nodes
+    that differ from mid's by more than OVERRIDE_V."""
+    block = []
     ordered = sorted(table, key=lambda corner: corner["vdd"])
     for k, corner in enumerate(ordered):
         if k < len(ordered) - 1:
@@ -111,9 +115,32 @@ def main():
         else:
             block.append(".else")
         for phase in (0, 1):
+            nodes = solved[(corner["name"], phase, slope)]
+            if mid is not None:
+                base = solved[(corner["name"], phase, mid)]
+                nodes = {name: value for name, value in nodes.items()
+                         if name not in base or abs(value - base[name]) > OVERRIDE_V}
             block.append(".if (ph < 0.5)" if phase == 0 else ".else")
-            block += initial(solved[(corner["name"], phase)])
+            block += initial(nodes)
         block.append(".endif")
+    return block + [".endif"]
+
+
+def main():
+    table = corners()
+    jobs = [(corner, phase, slope) for slope in SLOPES for corner in table for phase in (0, 1)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(6, os.cpu_count() or 1)) as pool:
+        solved = dict(zip(((c["name"], p, s) for c, p, s in jobs), pool.map(lambda job: power_up(*job), jobs)))
+
+    # mid codes' hint, then the end slope codes' nodes that differ from it
+    # A later .nodeset or .ic of a node takes the place of an earlier one.
+    mid, ends = SLOPES[0], SLOPES[1:]
+    block = [BEGIN, ".if (hint > 0.5)", *by_supply(table, solved, mid)]
+    for k, slope in enumerate(ends):
+        keyword = "if" if k == 0 else "elseif"
+        side = {0: "< 0.5", 15: "> 14.5"}[slope]
+        block.append(f".{keyword} (8*s3 + 4*s2 + 2*s1 + s0 {side})")
+        block += by_supply(table, solved, slope, mid)
     block += [".endif", ".endif", END]
 
     fixture = ROOT / "benches" / "fixture.sp"

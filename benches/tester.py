@@ -19,6 +19,18 @@ SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before it
 DRIVEN = re.compile(r"(patc|pat1|enp|ens|clks|vsups|[ls]\ds)$")
 
 
+def array_hbts(netlist_text):
+    """Device names of every npn13G2 in hbt_array, as ngspice names them inside the bench."""
+    block = re.search(r"^\s*\.subckt\s+hbt_array\b(.*?)^\s*\.ends", netlist_text, re.M | re.S | re.I)
+    if not block:
+        raise SimulationError("the netlist holds no hbt_array")
+    names = [line.split()[0].lower() for line in block[1].splitlines()
+             if line.strip() and not line.lstrip().startswith(("*", "+")) and re.search(r"\bnpn13g2\b", line, re.I)]
+    if not names:
+        raise SimulationError("hbt_array holds no npn13G2")
+    return [f"q.xdut.xcore.xq.{name}.qnpn13g2" for name in names]
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, answered nothing, or gave no number where one was asked for."""
 
@@ -130,6 +142,8 @@ class SpiceTester:
         self.vdd, self.home = float(vdd[1]), float(home[1])
         self.trim_temps = tuple(trim_temps)
         self.sweep_temps = tuple(sweep_temps) if sweep_temps else tuple(float(t) for t in range(-40, 106, 5))
+        self.hbts = array_hbts(pathlib.Path(netlist).read_text())
+        self.all_off = False  # every HBT of the array starts off (the chopped record's last start)
         self.body = [
             "trim tester: whole bgr through the bench fixture",
             f".include {pathlib.Path(header).resolve()}",
@@ -204,6 +218,8 @@ class SpiceTester:
         # dummy HBTs start off (the fixture's lists, doc/notes/319)
         self.command("foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6\n"
                      "  alter $dummy off = 1\nend")
+        if self.all_off:
+            self.command("\n".join(f"alter {device} off = 1" for device in self.hbts))
 
     def _check(self, values, where, phase):
         """Fail unless the core conducts, the detector has released and the divider holds phase."""
@@ -420,7 +436,21 @@ class SpiceTester:
             self.command("save vref xdut.xcore.tap")
             self.command(f"tran 2n {stop:.9g} 0 10n")
 
-        self._first_point(run)
+        try:
+            self._first_point(run)
+        except SimulationError as failure:
+            # no preset, and every HBT started off: at tt seed 2, 105 C, the phases lie 29 mV
+            # apart, and from vref held 15 mV off its static value, or from the static solution
+            # itself with Q1 and Q2 at their junction start, neither start landed (doc/notes/320);
+            # the lag correction below takes the filter's part of the difference out
+            self.log.write(f"tester: {failure}; again from the static phase-0 solution, HBTs off\n")
+            self._load(nodes, f"chop_{temp:g}_static.sp")
+            self.set(**code_params(level, slope), ph=0, chop=1)
+            self.all_off = True
+            try:
+                self._first_point(run)
+            finally:
+                self.all_off = False
         self.command(f"meas tran vchop avg v(vref) from={settle:.9g} to={stop:.9g}")
         self.command(f"meas tran vtap avg v(xdut.xcore.tap) from={settle:.9g} to={stop:.9g}")
         vref_mean = parse_value(self.command("print vchop"), "vchop")

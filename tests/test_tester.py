@@ -156,3 +156,30 @@ def test_filter_settled_recovers_the_source_level(v_source, v_start):
 def test_filter_settled_refuses_garbled(args):
     with pytest.raises(ValueError):
         filter_settled(*args)
+
+
+import pathlib  # noqa: E402
+
+import tester  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+def test_array_hbts_names_every_device_of_the_array():
+    text = (ROOT / "circuits" / "hbt_array.sp").read_text()
+    names = tester.array_hbts(text)
+    assert len(names) == 25
+    assert names[0] == "q.xdut.xcore.xq.xq1.qnpn13g2"
+    assert "q.xdut.xcore.xq.xd16.qnpn13g2" in names
+
+
+def test_array_hbts_reads_an_extraction():
+    text = ".subckt other a\nX9 a a 0 0 npn13g2\n.ends\n.subckt hbt_array qa qb vss\nX0 qb qb vss vss npn13g2 nx=1\n" \
+           "* Xc vss vss vss vss npn13g2\nXq1 qa qa vss vss npn13g2 nx=1\nR1 qa qb 1k\n.ends hbt_array\n"
+    assert tester.array_hbts(text) == ["q.xdut.xcore.xq.x0.qnpn13g2", "q.xdut.xcore.xq.xq1.qnpn13g2"]
+
+
+@pytest.mark.parametrize("text", ["", ".subckt hbt_array qa qb vss\nR1 qa qb 1k\n.ends\n",
+                                  ".subckt hbt_array qa qb vss\nX0 qb qb vss vss npn13g2\n"])
+def test_array_hbts_refuses_a_netlist_without_the_array(text):
+    with pytest.raises(tester.SimulationError):
+        tester.array_hbts(text)

@@ -29,18 +29,13 @@ from the hint still failed at 60 °C; the tester then takes the transient op's e
 .nodeset and solves by Newton again, which converged each time, so every static sweep still
 starts from a Newton solution (note 314).
 
-**Open.** At tt seed 2 the chopped record at 105 °C finds no first point, from the static
-solution's nodes held by .ic or given as .nodeset, by Newton or by the transient op alone (a
-NaN, then a singular matrix at a core_res unit's inner node). The static solution it starts
-from holds vref 0.5989 V against a tap of 0.5843 V, which a DC solution cannot (vref's only
-DC path is the filter): the temperature sweep's point at 105 °C is suspect at that seed. With
-every HBT off and those nodes as .nodeset, Newton converged at vref = tap = 0.5843 V. Not yet
-followed up; `signoff/pending` lists the seed.
+**tt seed 2.** The chopped record at 105 °C found no first point, from the static solution's
+nodes held by .ic or given as .nodeset, by Newton or by the transient op alone (a NaN, then a
+singular matrix at a core_res unit's inner node). The record presets vref to the mean of the
+two static phases (DR9), and at this seed the phases lie 29 mV apart (vref 0.5843 V in phase 0,
+mean 0.5989 V), so vref started 15 mV off its static value. The tester's last start is now the
+phase-0 solution as it is, with every HBT of the array off (doc/notes/320).
 
-**chop_at, slope code 0, slow_cold.** Still no operating point: Newton from the mid-code hint
-fails with the dummies off, and the transient op after it starts from Newton's NaN. The
-transient op alone from the hint lands (vref 0.567210 V after 200 µs, within 0.1 µV of 400 µs)
-but stops with a singular matrix at tt, slope 0; source or gmin stepping failed too.
-Newton from the transient op's state as an exact seed converged in 2 s; a plain deck cannot
-write that seed, so the fix wants either a hint for the end slope codes or chop_at as a
-command bench.
+**chop_at, slope code 0.** Newton from the mid codes' hint failed at slow_cold, and with the
+dummies off at tt and at fast_hot as well: its NaN leaves the transient op after it no way out.
+The hint now carries the end slope codes too (doc/notes/320).
