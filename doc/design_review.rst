@@ -79,10 +79,10 @@ Second round, R1 to R17
    * - R3
      - vos near zero was a calibration of the replica
      - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - chop_at at tt ran after its parameter clash was mended (doc/notes/313): in CI slope 0 / 15 give 16.7 / 14.7 µV at the input and 15.0 / 9.1 µV offset (tt), 7.2 / −0.9 µV and 2.2 / −5.1 µV (fast_hot), slope 15 at slow_cold 3.6 µV and −13.3 µV; slope 0 at slow_cold finds no operating point (pending); the replica is not re-sized
+     - chop_at, fresh-clone CI of e3ffa1e: slope 0 / 15 give 14.1 / 11.2 µV at the input and 11.9 / 6.4 µV offset (tt), 9.2 / 6.8 µV and 8.2 / 4.0 µV (slow_cold), 6.3 / −1.7 µV and 1.2 / −5.9 µV (fast_hot); the end codes start from their own hint (doc/notes/320); the replica is not re-sized
    * - R4
      - Transients stop at xq1; slow_cold too slow
-     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311)
+     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311); the NaN of Newton traced to the zero-bias dummy HBTs, which start off (doc/notes/317, 319)
      - start-up records ran at slow_cold (10 / 200 µs ramps: 49.9 / 0 µs) and fast_hot (30.5 / 0 µs); the NaN is not bisected (doc/notes/312, ``hbt_nan``)
    * - R5
      - Pending reasons quoted hand runs
@@ -131,8 +131,8 @@ Second round, R1 to R17
    * - R16
      - Tester's chopped records used gear
      - The tester takes the fixture's recipe; a chopped record whose Newton start fails is reloaded and started by the transient op alone (doc/notes/311)
-     - CI: the chopped records ran wherever the static sweeps did (four a run, about 60 s each)
+     - fresh-clone CI of e3ffa1e: the chopped records ran at every corner and seed (four a run, about 50 s each); at tt seed 2 the last start, the phase-0 solution with the array's HBTs off (doc/notes/320)
    * - R17
      - Cold static sweeps failed
      - A sweep's first point must come from Newton (a transient op there gave values that alternate from point to point); sweeps start at 20 or 60 °C from an op solved by Newton, later ones from the nearest code solved at that temperature; no node that a source drives is given as .nodeset (doc/notes/314)
-     - CI: trim runs to its end at tt (slope 8, level 34, drift 7.5 ppm/°C, +0.09 / +0.01 mV, 0.048 mV), at slow_cold (17.0 ppm/°C) and at four of its six seeds (10.1 to 17.7 ppm/°C); at fast_hot, its seeds and the tt seeds Newton converges at no start (pending)
+     - fresh-clone CI of e3ffa1e: trim runs to its end at all three corners and 18 seeds: drift 7.5 / 17.0 / 14.3 ppm/°C (tt / slow_cold / fast_hot), seeds 7.5 to 20.2 ppm/°C; where Newton from the hint fails at a seed, it starts again from the transient op's end state (doc/notes/319)
