@@ -61,10 +61,10 @@ written as failed, never left out.
 
 ## Results
 
-Figures from `make crossings CROSSINGS_OUT=/work/runs/s7/cross` at revision 58434bc, with uncommitted changes to Makefile, benches/chop_run.sp, benches/enable.sp, benches/fixture.sp, benches/loop.sp, benches/noise.sp, benches/psrr.sp, benches/startup_run.sp, benches/tester.py
+Figures from `make crossings CROSSINGS_OUT=/work/runs/s7/cross2` at revision 4d577df
 (tracked files at the run's start). hbt_array, core_res and amp_front are simulated from their
 extracted layout, as `signoff/bgr.toml` lists them, and the other blocks from their schematics. The page was written by
-`python3 doc/crossings.py /work/runs/s7/cross --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det`.
+`python3 doc/crossings.py /work/runs/s7/cross2 --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det`.
 Of the 40 benches and crossings, 4 failed or missed a row.
 
 Figures are the benches' own `name = value` lines, as printed (ngspice's padded `meas` lines are
