@@ -1,8 +1,13 @@
 # Hint writer tests
 
+import sys
+
 import pytest
 
-import hint
+# hint.py puts benches/ first on the path, where trim.py would hide the trim package
+saved = list(sys.path)
+import hint  # noqa: E402
+sys.path[:] = saved
 
 TABLE = [{"name": "low", "vdd": 3.0}, {"name": "high", "vdd": 3.6}]
 
