@@ -439,10 +439,9 @@ class SpiceTester:
         try:
             self._first_point(run)
         except SimulationError as failure:
-            # no preset, and every HBT started off: at tt seed 2, 105 C, the phases lie 29 mV
-            # apart, and from vref held 15 mV off its static value, or from the static solution
-            # itself with Q1 and Q2 at their junction start, neither start landed (doc/notes/320);
-            # the lag correction below takes the filter's part of the difference out
+            # last start: the phase-0 solution unpreset, with every HBT of the array off
+            # Both starts failed at tt seed 2, 105 C (doc/notes/320); the lag correction below
+            # takes out the filter's part of the missing preset.
             self.log.write(f"tester: {failure}; again from the static phase-0 solution, HBTs off\n")
             self._load(nodes, f"chop_{temp:g}_static.sp")
             self.set(**code_params(level, slope), ph=0, chop=1)

@@ -71,7 +71,7 @@ Second round, R1 to R17
    * - R1
      - Chopped output above the static mean (pumped current from the sense tap into A)
      - Equal 0.49 pF cap_cmim reservoirs on both chopper inputs in ``amp_front``; chop prints ``err_in_uv`` = (chopped − static mean)/4.5
-     - chop at tt: +0.048 mV, 10.7 µV at the input (was +0.355 mV), row ``input_error``; drawn: ``pump`` −0.001 nA extracted (``signoff/core.toml``, doc/notes/310). Open: at ten seeds the chopped level sits +0.11 to +0.55 mV above the static mean, about 0.1 × the raw offset's size whatever its sign (``input_error_mismatch``, 5 of 10 outside ±35 µV; pending)
+     - fresh-clone CI of e3ffa1e, drawn parts extracted: chop 7.3 / 4.3 / −5.3 µV at the input (tt / slow_cold / fast_hot, row ``input_error``); ``pump`` −0.001 nA (``signoff/core.toml``, doc/notes/310). Open: at ten tt seeds −26.6 to +72.0 µV, the chopper's residual offset (``input_error_mismatch``, 4 of 10 outside ±35 µV, doc/notes/315; pending)
    * - R2
      - Phases copy clk's duty
      - Divide-by-two first cut drawn, held back (doc/notes/312)
@@ -79,7 +79,7 @@ Second round, R1 to R17
    * - R3
      - vos near zero was a calibration of the replica
      - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - chop_at, fresh-clone CI of e3ffa1e: slope 0 / 15 give 14.1 / 11.2 µV at the input and 11.9 / 6.4 µV offset (tt), 9.2 / 6.8 µV and 8.2 / 4.0 µV (slow_cold), 6.3 / −1.7 µV and 1.2 / −5.9 µV (fast_hot); the end codes start from their own hint (doc/notes/320); the replica is not re-sized
+     - chop_at, fresh-clone CI of e3ffa1e, drawn parts extracted: slope 0 / 15 give 14.1 / 11.2 µV at the input and 11.9 / 6.4 µV offset (tt), 9.2 / 6.8 µV and 8.2 / 4.0 µV (slow_cold), 6.3 / −1.7 µV and 1.2 / −5.9 µV (fast_hot); the end codes start from their own hint (doc/notes/320); the replica is not re-sized
    * - R4
      - Transients stop at xq1; slow_cold too slow
      - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311); the NaN of Newton traced to the zero-bias dummy HBTs, which start off (doc/notes/317, 319)
@@ -131,8 +131,8 @@ Second round, R1 to R17
    * - R16
      - Tester's chopped records used gear
      - The tester takes the fixture's recipe; a chopped record whose Newton start fails is reloaded and started by the transient op alone (doc/notes/311)
-     - fresh-clone CI of e3ffa1e: the chopped records ran at every corner and seed (four a run, about 50 s each); at tt seed 2 the last start, the phase-0 solution with the array's HBTs off (doc/notes/320)
+     - fresh-clone CI of e3ffa1e, drawn parts extracted: the chopped records ran at every corner and seed (four a run, about 50 s each); at tt seed 2 the last start, the phase-0 solution with the array's HBTs off (doc/notes/320)
    * - R17
      - Cold static sweeps failed
      - A sweep's first point must come from Newton (a transient op there gave values that alternate from point to point); sweeps start at 20 or 60 °C from an op solved by Newton, later ones from the nearest code solved at that temperature; no node that a source drives is given as .nodeset (doc/notes/314)
-     - fresh-clone CI of e3ffa1e: trim runs to its end at all three corners and 18 seeds: drift 7.5 / 17.0 / 14.3 ppm/°C (tt / slow_cold / fast_hot), seeds 7.5 to 20.2 ppm/°C; where Newton from the hint fails at a seed, it starts again from the transient op's end state (doc/notes/319)
+     - fresh-clone CI of e3ffa1e, drawn parts extracted: trim runs to its end at all three corners and 18 seeds: drift 7.5 / 17.0 / 14.3 ppm/°C (tt / slow_cold / fast_hot), seeds 7.5 to 20.2 ppm/°C; where Newton from the hint fails at a seed, it starts again from the transient op's end state (doc/notes/319)

@@ -30,4 +30,6 @@ reltol 1e-3 stopped 7 of their 15 records at a clock edge (doc/notes/316). The t
 records of 12 µs in each), where before it stopped early at 15 of them. With the dummy HBTs off
 every whole-circuit operating point is solved by Newton in a second or two instead of a failed
 Newton and a transient op of 12 to 17 s (doc/notes/319): the run before, of 81e43b6, took
-268 CPU-minutes by this table with the trim bench at 2033 s.
+268 CPU-minutes by this table with the trim bench at 2033 s. The later fresh-clone run of
+0013854 (documents and tests changed only) gave the same figures in 2419 s wall and
+270 CPU-minutes.

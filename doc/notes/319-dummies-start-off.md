@@ -3,8 +3,8 @@
 **Seen.** Note 317 traced Newton's failures in whole-circuit operating points to the 16 dummy
 HBTs at zero base-emitter bias: from ngspice's junction start (base-emitter at Vcrit) the
 kit's npn13G2 reaches a NaN, while gmin stepping from near zero solves it. A single dummy with
-the VBIC instance flag `off = 1` set by `alter` converged by Newton at once. In the trim
-tester's static deck at fast_hot (drawn parts extracted), Newton from the hint with the 16
+the VBIC instance flag `off = 1` set by `alter` converged by Newton at once. In hand ngspice
+runs of the trim tester's static deck at fast_hot (drawn parts extracted), Newton from the hint with the 16
 dummies off converged at 60 °C (vref 0.596714 V, 1.1 s) and at 105 °C (0.595893 V, 1.0 s),
 where before it failed and the transient op took 13 s to land at 0.596718 V. At 20 and
 -40 °C it still failed from the 105 °C hint; the tester reaches those by continuation. Gmin
@@ -17,9 +17,11 @@ which is the dummies' exact solution. It changes no equation, only where Newton 
 the trim tester set them off after each `reset`, before the operating point. The extraction
 names them xd01 to xd16 as the schematic does (the Makefile's layout rule renames Magic's
 X-numbers of the devices whose four terminals are all on vss, and checks that there are 16).
-A name that is not found fails the run ("no such device"). psrr at tt went from 30 s to 5 s
-of wall time with the same figures (67.51 dB), chop at tt printed the same vos (4.41 µV) and
-input-referred error (7.33 µV) as the CI run of 81e43b6, and the trim bench ran at fast_hot.
+A name that is not found fails the run ("no such device"). With the drawn parts extracted,
+`signoff sim signoff/bgr.toml psrr --corner tt` went from 30 s to 5 s of wall time with the
+same figure (67.51 dB), `chop --corner tt --samples 0` printed the same vos (4.41 µV) and
+input-referred error (7.33 µV) as the CI run of 81e43b6, and `trim --corner fast_hot
+--samples 0` ran to its end (drift 14.3 ppm/°C).
 
 **Trim bench.** With the dummies off the trim bench ran to its end at tt, slow_cold and
 fast_hot and at 17 of their 18 seeds (`signoff sim signoff/bgr.toml trim`, drawn parts

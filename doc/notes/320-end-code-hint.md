@@ -12,7 +12,7 @@ chopped record at 105 °C (doc/notes/319). The run's CPU time was 272 minutes (2
 
 **Cause.** Newton needs a start near the solution: slope code 0 moves vref by about 45 mV
 and the core's nodes with it. The record's NaN at the clk edge follows small numerical changes
-(doc/notes/312); from the seed 9 deck of that run, abstol 1e-13, trtol 1 or steps of at most
+(doc/notes/312); in hand ngspice runs of that run's seed 9 deck (drawn parts extracted), abstol 1e-13, trtol 1 or steps of at most
 5 ns each ran to the end with the same figures (vos 14.12 to 14.18 µV, input-referred error
 26.0 to 26.2 µV), at 97, 152 and 109 s of CPU against about 100 s. At tt seed 2 the record's
 preset put vref 15 mV off its static value (the seed's phases lie 29 mV apart).
@@ -27,7 +27,8 @@ their junction start Newton still failed at tt seed 2, and with them off it conv
 devices start at zero bias and are let go once the held nodes have converged). The lag
 correction takes out the filter's part of the start (doc/notes/106). tt seed 2 then ran:
 drift 14.7 ppm/°C, trimmed error +0.19 / -0.23 mV, chopped - static 0.136 mV (`signoff sim
-signoff/bgr.toml trim --corner tt`). With these, `signoff sim
-signoff/bgr.toml chop chop_at` ran all 19 runs: chop_at met at every corner and both end codes
+signoff/bgr.toml trim --corner tt`, drawn parts extracted). The fresh-clone CI run of
+e3ffa1e gave the same figures. With these, `signoff sim
+signoff/bgr.toml chop chop_at` (drawn parts extracted) ran all 19 runs: chop_at met at every corner and both end codes
 (input-referred -1.7 to +14.1 µV, offset -5.9 to +11.9 µV), chop's ten seeds ran
 (offset -29.7 to +62.8 µV, ripple at most 0.069 mV).
