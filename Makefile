@@ -9,6 +9,8 @@ DRAWN   := hbt_array core_res amp_front
 BENCHES := chop chop_at trim startup startup_held psrr loop noise clkgen vbe slope_tree enable det
 CROSSINGS     := ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs
 CROSSED       := vbe core_res amp_front slope_tree clkgen psrr loop
+RECORDS       := chop startup_held
+RECORD_CROSSINGS := ss_3v6_m40c ff_3v0_105c
 CROSSINGS_OUT ?= build/crossings
 
 .PHONY: help test layout rules signoff hint crossings $(BENCHES)
@@ -19,7 +21,7 @@ help:
 	@echo "make layout          the drawn parts' GDS under build/layout/ (Magic)"
 	@echo "make rules           the project's own check of LU.b and wide-metal spacing on them"
 	@echo "make signoff         layout, then signoff run on every configuration in signoff/"
-	@echo "make hint            rewrite the operating-point hint in benches/fixture.sp"
+	@echo "make hint            rewrite the operating-point hints, benches/hint.sp (about 17 min on 5 cores)"
 	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 
@@ -67,8 +69,9 @@ hint:
 
 # run the blocks' shortest benches at the crossings, then write their table
 # A bench that stops or misses a row does not stop the loop: the table keeps it as a failure.
-# The detector's rows are judged over ten seeds, so det has its own run with samples.
-crossings:
+# The detector's rows are judged over ten seeds, so det has its own run with samples. The
+# whole-circuit chopped records cost minutes a run and go to two crossings only.
+crossings: layout
 	mkdir -p $(CROSSINGS_OUT)
 	(git log -1 --format=%h && git status --porcelain --untracked-files=no) > $(CROSSINGS_OUT)/revision
 	@for corner in $(CROSSINGS); do \
@@ -79,7 +82,13 @@ crossings:
 	  signoff sim benches/crossings.toml det --corner $$corner --samples 10 -j 2 \
 	    --out $(CROSSINGS_OUT)/$$corner/seeds | tee $(CROSSINGS_OUT)/$$corner/seeds.log; \
 	done
-	python3 doc/crossings.py $(CROSSINGS_OUT) --corners $(CROSSINGS) --benches $(CROSSED) det
+	@for corner in $(RECORD_CROSSINGS); do \
+	  echo "crossings: $$corner, chopped records"; \
+	  signoff sim benches/crossings.toml $(RECORDS) --corner $$corner --samples 0 -j 3 \
+	    --out $(CROSSINGS_OUT)/$$corner/records | tee $(CROSSINGS_OUT)/$$corner/records.log; \
+	done
+	python3 doc/crossings.py $(CROSSINGS_OUT) --corners $(CROSSINGS) --benches $(CROSSED) det \
+	  --records $(RECORDS) --record-corners $(RECORD_CROSSINGS)
 
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT))

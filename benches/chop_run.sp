@@ -49,10 +49,31 @@ foreach phase 0 1
   if ( vdc < 20 )
     let fail = 1
   end
+
+  * keep the phase's analog nodes
+  set analog = ( )
+  foreach node $meannodes
+    let volts = v($node)
+    set analog = ( $analog $&volts )
+  end
+  set analog$phase = ( $analog )
   set fails = "$&fail"
 end
 
-* run chopped from static phase 0: 8 us to settle, then sixteen whole clk periods
+* start the analog nodes at the mean of the two static phases
+* A seed's phases lie up to 50 mV apart at the output; from phase 0 the filter was still
+* settling in the window, and the lag correction's own error reached 0.3 mV (doc/notes/321).
+* The clock generator's nodes stay at phase 0.
+let k = 0
+foreach node $meannodes
+  let k = k + 1
+  let mean = ($analog0[$&k] + $analog1[$&k])/2
+  let param = k - 1
+  alterparam m$&param = $&mean
+end
+alterparam icmean = 1
+
+* run chopped from there: 8 us to settle, then sixteen whole clk periods
 alterparam ph = 0
 alterparam chop = 1
 reset
@@ -78,12 +99,14 @@ meas tran isup_avg avg vsup#branch from=8u to=24u
 * resistance is R_th = 0.254 R_f at code 32 (trim/design.py, ends included, within 0.2 %
 * from -40 to 105 C): the settled level is mean(vref) + (1 + R_th/R_f) (mean(tap) - mean(vref))
 let vlevel = vref_avg + 1.254*(tap_avg - vref_avg)
+let lag_mv = (vlevel - vref_avg)*1000
+echo "lag_mv = $&lag_mv"
 
 * read the ripple over whole 2 us windows, less the filter's settling
-* A seed's static phases lie up to 50 mV apart, so vref still settles from phase 0 (tau about
-* 9 us) and a raw peak-to-peak reads that drift (1.06 mV at a seed, falling by 0.8 a window);
-* each window loses the straight line through its neighbours' means, which leaves the
-* exponential's curvature, under 1 % of the drift.
+* vref may still settle towards its chopped level (tau about 9 us), which a raw peak-to-peak
+* would read as ripple (1.06 mV at a seed started from phase 0); each window loses the straight
+* line through its neighbours' means, which leaves the exponential's curvature, under 1 % of
+* the drift.
 meas tran m1 avg v(vref) from=14u to=16u
 meas tran m2 avg v(vref) from=16u to=18u
 meas tran m3 avg v(vref) from=18u to=20u

@@ -22,6 +22,8 @@ BENCHES = {
              "operating point and .ac in each static phase"),
     "loop": ("bias, mirror, amp", "operating point and .ac in each static phase"),
     "det": ("startup", "two DC sweeps at each of ten seeds, as its rows are defined"),
+    "chop": ("every block", "one 24 µs chopped record from both static phases' mean"),
+    "startup_held": ("every block", "a 10 µs and a 200 µs supply ramp with clk held, then clocked"),
 }
 
 # give each crossing its reason
@@ -219,9 +221,10 @@ def bench_table(lines):
     return "\n".join(text)
 
 
-def bench_list():
+def bench_list(benches):
     text = ["| Bench | Blocks | Runs at each crossing |", "|---|---|---|"]
-    text += [f"| {bench} | {blocks} | {runs} |" for bench, (blocks, runs) in BENCHES.items()]
+    text += [f"| {bench} | {blocks} | {runs} |" for bench, (blocks, runs) in BENCHES.items()
+             if bench in benches]
     return "\n".join(text)
 
 
@@ -231,8 +234,11 @@ def summary_table(lines, corners, benches):
     for bench in benches:
         words = []
         for corner in corners:
-            line = next(item for item in lines
-                        if item["bench"] == bench and item["corner"] == corner)
+            line = next((item for item in lines
+                         if item["bench"] == bench and item["corner"] == corner), None)
+            if line is None:
+                words.append("not run")
+                continue
             verdict = result(line)
             words.append(verdict.replace(":", "") if verdict.startswith("missed")
                          else verdict.split(":")[0].split(" (")[0])
@@ -264,20 +270,27 @@ def read_revision(out):
 
 
 # write the document
-def document(out, corners, benches, config=CONFIG, root=ROOT):
+def document(out, corners, benches, config=CONFIG, root=ROOT, records=(), record_corners=()):
+    """The page, and its lines: benches at every crossing, records at record_corners only."""
     config_corners, rows = load_config(config, root)
     revision, changed = read_revision(out)
+    unknown = [corner for corner in record_corners if corner not in corners]
+    if unknown:
+        raise ValueError(f"{unknown[0]} is not one of the crossings run")
     lines = [collect(out, corner, bench, rows) for bench in benches for corner in corners]
+    lines += [collect(out, corner, bench, rows) for bench in records for corner in record_corners]
     tree = f", with uncommitted changes to {', '.join(changed)}" if changed else ""
     failed = sum(result(line) != "met" for line in lines)
     intro = INTRO.format(corner_table=corner_table(corners, config_corners),
-                         bench_list=bench_list())
+                         bench_list=bench_list([*benches, *records]))
+    command = f"--corners {' '.join(corners)} --benches {' '.join(benches)}"
+    if records:
+        command += f" --records {' '.join(records)} --record-corners {' '.join(record_corners)}"
     text = [intro,
-            RESULTS.format(out=out, revision=revision, tree=tree,
-                           corners=" ".join(corners), benches=" ".join(benches),
+            RESULTS.format(out=out, revision=revision, tree=tree, command=command,
                            count=len(lines), failed=failed),
-            summary_table(lines, corners, benches)]
-    for bench in benches:
+            summary_table(lines, corners, [*benches, *records])]
+    for bench in [*benches, *records]:
         own = [item for item in lines if item["bench"] == bench]
         text.append(f"### {bench}\n\n" + bench_table(own))
     return "\n\n".join(text) + "\n", lines
@@ -309,14 +322,14 @@ Each crossing is a locked extreme with one axis moved to the other end of its ra
 
 {bench_list}
 
-The clocked transients of the whole circuit (chop, chop_at, startup, startup_held, enable, trim)
-and noise are not run at the crossings because they cost minutes to tens of minutes a run.
+The two chopped records of the whole circuit, chop and startup_held, run at ss_3v6_m40c and
+ff_3v0_105c only. The other clocked transients (chop_at, startup, enable, trim) and noise are not
+run at the crossings because they cost minutes to tens of minutes a run.
 
-Note that two benches choose their operating levels by supply alone. `det` holds qb at 0.733 V
-below 3.15 V and at 0.518 V above 3.45 V (the running core's level at slow_cold and fast_hot),
-and the fixture of psrr and loop takes its operating-point hint the same way. At ff_3v0_105c and
-ss_3v0_105c they therefore use the cold levels, and at ss_3v6_m40c the hot ones. A failed
-operating point at those crossings can come from the hint rather than the circuit.
+Every whole-circuit bench starts its static solutions from the hint of its own crossing, which
+the fixture picks by supply, resistor corner and temperature (`benches/hint.py`), and prints
+the hint it took. `det` still holds qb by supply alone, at 0.733 V below 3.15 V and at 0.518 V
+above 3.45 V (the running core's level at slow_cold and fast_hot).
 
 ## Running
 
@@ -324,9 +337,9 @@ You run every crossing and rewrite this page with
 
     make crossings CROSSINGS_OUT=build/crossings
 
-which took 16 minutes on two cores for the run below. It calls `signoff sim
-benches/crossings.toml` once a crossing for the nominal benches (`--samples 0`) and once for det
-(`--samples 10`), each into its own folder under `CROSSINGS_OUT`, and then
+It calls `signoff sim benches/crossings.toml` once a crossing for the nominal benches
+(`--samples 0`) and once for det (`--samples 10`), then once at each of the two crossings for the
+chopped records, each into its own folder under `CROSSINGS_OUT`, and then
 `python3 doc/crossings.py`. A bench that stops, prints no value or leaves a row unmeasured is
 written as failed, never left out."""
 
@@ -336,7 +349,7 @@ RESULTS = """\
 Figures from `make crossings CROSSINGS_OUT={out}` at revision {revision}{tree}
 (tracked files at the run's start). hbt_array, core_res and amp_front are simulated from their
 extracted layout, as `signoff/bgr.toml` lists them, and the other blocks from their schematics. The page was written by
-`python3 doc/crossings.py {out} --corners {corners} --benches {benches}`.
+`python3 doc/crossings.py {out} {command}`.
 Of the {count} benches and crossings, {failed} failed or missed a row.
 
 Figures are the benches' own `name = value` lines, as printed (ngspice's padded `meas` lines are
@@ -349,11 +362,14 @@ def main():
     parser.add_argument("out", help="CROSSINGS_OUT of make crossings")
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--benches", nargs="+", required=True)
+    parser.add_argument("--records", nargs="*", default=[])
+    parser.add_argument("--record-corners", nargs="*", default=[])
     parser.add_argument("--to", default=str(ROOT / DOCUMENT))
     args = parser.parse_args()
     print(f"crossings: reading {args.out}")
     try:
-        text, lines = document(args.out, args.corners, args.benches)
+        text, lines = document(args.out, args.corners, args.benches, records=args.records,
+                               record_corners=args.record_corners)
     except ValueError as error:
         sys.exit(f"crossings: {error}")
     pathlib.Path(args.to).write_text(text)

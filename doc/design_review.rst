@@ -1,138 +1,383 @@
-Design review: cases on the plan that held
-==========================================
+bgr design review
+=================
 
-Cases from a second reading of the plan and the specification (no simulation was run by that
-reading). Each case below held for the plan as it stood; this file says what the project did
-about it. Findings DR1 to DR11 of the plan's review are answered in ``doc/design-review-plan.md``; the
-second round, R1 to R17, follows the cases below.
+``bgr`` is a Banba current-mode bandgap reference on IHP SG13G2 whose amplifier is chopped
+to cancel its offset, and whose 0.600 V output is set by a two-point trim at 20 and 60 °C.
+Its plan was reviewed before any circuit existed (DR1 to DR11, and R2-1 to R2-4 from a second
+reading), again on the first cut at the typical corner (R1 to R17), and on the landing with
+the three core parts drawn and extracted (R18 to R26).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 36 30
+Each row gives the failing case as the review found it, its severity, the fix or the reason
+for none, and the run or test that shows the fix. Severity is high where a binding row fails
+or cannot be measured, medium where a project row, a budget's margin, area or CI time is
+lost, and low where only a document or a method is wrong. A row that is still open names its
+key in ``signoff/pending``.
 
-   * - Case
-     - What held
-     - What the project did
-     - Where it stands
-   * - R2-1
-     - ``clkgen`` has no divider, so the two chopper phases last as long as the high and low
-       times of ``clk``. The residual-offset budget needs them equal within 0.2 % of the
-       period (50 ±0.1 % duty); a 45/55 clock turns 6 mV of raw offset into 600 µV at the
-       input and about 2.7 mV at the output. The pin table asked only for 1 MHz CMOS levels,
-       and every bench drives an exact 50 % clock.
-     - The duty-cycle requirement is stated in the pin table of ``doc/datasheet.md`` and in
-       the header of ``circuits/clkgen.sp``. A divide-by-two in ``clkgen`` (phases equal
-       whatever the duty) halves the chopping frequency, which doubles the chopped triangle
-       at VG and halves the filter's attenuation; with the ripple row already unmet at some
-       seeds that trade is not yet made.
-     - Shown by one run: chop at tt, mismatch sample 4 (static phases 5.1 mV apart at the
-       output), 45 % against 50 % duty: vref +0.27 mV, averaged input offset 160 against
-       103 µV (hand deck from the chop bench). Still open: listed in ``signoff/pending``
-       (``clk_duty``) until ``clkgen`` divides or chop is run with mismatch at both duty
-       limits.
-   * - R2-2
-     - The start-up row limited only the time to come within 1 % of "final", and the plan
-       never defined final: a core stuck with Q2 off, vref flat near 0.35 V, would pass.
-     - ``benches/startup.sp`` takes final from the conducting static solution at the same
-       corner and codes, and sets ``tsettle_us`` to the whole record (failing the row) unless
-       the record ends within 1 % of it and that static solution shows Q2 conducting
-       (V(d) − V(qb) ≥ 20 mV).
-     - Handled in the bench.
-   * - R2-3
-     - The start-up detector decides on about 20 mV of V(D) − V(C) with a lower re-arm
-       threshold, and no offset was budgeted for it; the start-up row had no mismatch seeds,
-       and every seeded run starts from a static solution where the core already conducts.
-     - ``circuits/startup.sp`` budgets the detector's 3σ offset against its re-arm threshold:
-       over 10 seeds a corner the re-arm threshold is 6.2 / 7.5 / 9.0 mV (slow_cold / tt /
-       fast_hot) with σ 0.6 mV, worst 5.3 mV, so the detector reads "dead" at V(d) = V(qb).
-       Project rows ``detector_rearm`` and ``detector_release`` (bench ``det``, 10 seeds at
-       each corner) hold it, and ``startup_mismatch`` runs the whole start-up bench with
-       seeds at all three corners, judged against the conducting static solution.
-     - Fixed for the detector; the whole-circuit ``startup_mismatch`` row stands in
-       ``signoff/pending`` (slow_cold runs past the 30-minute limit of a run).
-   * - R2-4
-     - The plan verified the trimmed accuracy at 20 and 60 °C on static-phase means, with
-       chopped transients only at −40 and 105 °C, so a chopped output outside ±1 mV could pass.
-     - ``benches/trim.py`` runs chopped transients at 20 and 60 °C with the final codes and
-       prints ``err20_mv`` and ``err60_mv`` from them; ``chopdc_mv`` stays at −40 and 105 °C.
-     - Fixed in the bench.
-
-Second round, R1 to R17
------------------------
+The failing cases quote the reviews' hand estimates and trial runs. Unless a row names
+another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of e3ffa1e
+(CI), in which ``hbt_array``, ``core_res`` and ``amp_front`` are simulated from their
+extracted layout and every other block from its schematic. Three figures separated by
+slashes are tt, slow_cold and fast_hot, in that order. You can run any bench again at one
+corner with ``make BENCH CORNER=slow_cold``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 36 30
+   :widths: 5 31 7 30 27
 
-   * - Case
+   * - Finding
      - Failing case
-     - Fix
-     - Shown by, and where it stands
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - DR1
+     - The core was sized with silicon's −1.6 mV/K and 1.2 V. The kit's npn13G2 gives
+       −1.22 mV/K and V_BG ≈ 1.04 V, so the core's slope lies beyond the slope trim and its
+       level beyond the level trim.
+     - high
+     - R2/R1 is taken from a V_BE(T) bench of one npn13G2 at the core's PTAT current
+       (``benches/vbe.sp``), and the core is sized from it.
+     - ``vbe_zero_slope_ratio`` met at every corner. vref before trim is 0.5991 / 0.6009 /
+       0.5959 V in chop, and the drift after trim 7.5 / 17.0 / 14.3 ppm/°C in trim.
+   * - DR2
+     - An input chopper and one output chopper leave the folded cascode's PMOS load and the
+       sinks unchopped, which leaves 0.2 to 1 mV σ of offset and fails ``offset_mismatch``.
+     - high
+     - The output chopper sits between the folding nodes and the NMOS cascode sources, and a
+       load chopper between the PMOS load drains and their cascode sources (``amp_front``).
+       The cascodes outside the choppers are R25.
+     - vos 4.4 / 2.8 / −9.1 µV in chop, and −29.7 to +62.8 µV over ten tt seeds
+       (``offset``, ``offset_mismatch`` met).
+   * - DR3
+     - The non-overlap gaps open the output and load choppers, which carry current, so the
+       folding node slews at each edge and the chopped level leaves the static mean by 0.2
+       to 0.6 mV at slow_cold.
+     - high
+     - The output and load choppers are driven make-before-break (``p1m``, ``p2m``), and
+       only the input chopper has a non-overlap gap.
+     - Gap 10.7 / 9.9 / 12.0 ns in clkgen, with ``nonoverlap``, ``overlap`` and
+       ``overlap_bar`` met. The trimmed chopped level lies within 0.038 / 0.024 / 0.056 mV of
+       the static mean in trim (``dc_agreement`` met).
+   * - DR4
+     - The chopper's inputs see unequal sources (node A against the sense tap and its four
+       pass gates), and the switch charge they demodulate spends the 0.3 mV of
+       ``dc_agreement``.
+     - high
+     - An always-on replica of the slope tree and an rppd sit in the A input
+       (``circuits/amp.sp``).
+     - chop_at at slope codes 0 and 15 reads an input-referred error of 14.1 and 11.2 µV at
+       tt, 9.2 and 6.8 µV at slow_cold, and 6.3 and −1.7 µV at fast_hot
+       (``input_error_slope_codes`` met).
+   * - DR5
+     - A start-up released at half the nominal current leaves Q1 at 0.2 nA at −40 °C, where
+       R2 alone takes most of the current, so the core can fall back to the dead state.
+     - high
+     - The detector in ``circuits/startup.sp`` releases on V(d) − V(qb) across the R1 string,
+       with hysteresis, and every static bench prints ``vdc_mv``.
+     - Start-up takes 41.5 / 49.9 / 30.5 µs after a 10 µs ramp, and 41.5 to 50.0 µs at two
+       seeds a corner (``startup``, ``startup_mismatch`` met). ``detector_rearm`` and
+       ``detector_release`` are met over ten seeds a corner in det.
+   * - DR6
+     - The filter's τ left out the tap's Thevenin resistance, the tree and the wcs passives.
+       At slow_cold τ ≈ 14 µs leaves 5 µs of the 100 µs start-up row.
+     - medium
+     - R_f is 750 kΩ and C_f 7.5 pF (``circuits/out_filter.sp``), for τ ≈ 10.3 µs at
+       slow_cold by hand with R_tap, the tree and the 2 pF load counted.
+     - Start-up at slow_cold takes 49.9 µs after a 10 µs ramp.
+   * - DR7
+     - A pull-down on ``vref`` behind 1 MΩ leaks 0.3 to 1 nA at fast_hot, an error at the hot
+       end that a trim at 20 and 60 °C cannot see.
+     - medium
+     - No pull-down. With ``en`` low, ``vref`` decays through R_f and R_tap.
+     - Drift at fast_hot is 14.3 ppm/°C in trim. enable draws 3.3 / 4.6 / 6.7 nA with
+       ``en`` low (``power_down`` met).
+   * - DR8
+     - The rppd end terms (35 Ω·µm/W at each end, TC −950 ppm/K) make short units inexact,
+       so the level steps and slope ratios move over the corners and a one-shot trim misses
+       ±1 mV at outlier seeds.
+     - high
+     - Every rppd has one width (1 µm), and a step smaller than a unit is a shunted string of
+       identical units. ``trim/design.py`` carries the end terms, and ``tests/test_design.py``
+       checks them against ngspice.
+     - ``slope_tree_codes`` and ``level_tree_codes`` met at tt in slope_tree. The trimmed
+       error over 18 seeds is −0.37 to +0.64 mV at 20 °C and −0.39 to +0.50 mV at 60 °C
+       (``accuracy_20c_mismatch``, ``accuracy_60c_mismatch`` met).
+   * - DR9
+     - Twenty-seven trim runs of two chopped transients each, with the chop and start-up
+       runs, cost 18 to 35 minutes of transients on 8 cores.
+     - medium
+     - Chopped records start from the static solution with ``vref`` preset to the static
+       mean, and the trim tester takes out the filter's lag (doc/notes/106). Long resistors
+       are a few long bodies, and the trim rows run six seeds a corner. The rest comes with
+       the clock divider (R19, R24).
+     - CI took 2327 s of wall time and 259 CPU-minutes on 8 cores (doc/ci-time.md), against
+       an aim of 200. Open as ``ci_cpu_time``.
+   * - DR10
+     - A 200 kHz crossover with a 10 µA input pair needs Cc ≈ 75 pF, about 50,000 µm² of
+       cap_cmim.
+     - medium
+     - Mirror source degeneration lowers the transconductance ahead of Cc, which is 18 pF of
+       cap_cmim, 110 µm × 110 µm (``circuits/amp.sp``).
+     - Phase margin 85.6 / 86.2 / 85.3° in both phases in loop (``phase_margin`` met).
+   * - DR11
+     - From mid codes alone the split of the slope into PTAT and CTAT needs V_BE1, whose
+       ±20 mV spread costs up to 1.6 mV of level at the end slope codes.
+     - high
+     - ``trim/procedure.py`` also measures slope code 12 at both trim temperatures, which
+       gives the PTAT part directly.
+     - Known answers in ``tests/test_trim.py`` (``make test``). trim found and verified codes
+       at 6 of 6 seeds at every corner (``trim_success_mismatch`` met).
+   * - R2-1
+     - ``clkgen`` has no divider, so each chopper phase lasts as long as clk's high or low
+       time. A 45/55 clock turns 6 mV of raw offset into about 600 µV at the input, and every
+       bench drives an exact 50 % clock.
+     - high
+     - Comes with the clock divider, still to come, which makes each phase one whole clk
+       period.
+     - Open as ``clk_duty``. It will be shown by chop at 40 and 60 % duty with seeds and by
+       the divider's clkgen rows.
+   * - R2-2
+     - The start-up row never defined "final", so a core stuck with Q2 off and ``vref`` near
+       0.35 V would pass.
+     - high
+     - ``benches/startup.sp`` takes final from the conducting static solution at the same
+       corner and codes, and fails the row unless that solution shows V(d) − V(qb) ≥ 20 mV
+       and the record ends within 1 % of it.
+     - Start-up takes 41.5 / 49.9 / 30.5 µs after a 10 µs ramp and 0 µs at every corner
+       after a 200 µs ramp (``startup`` met).
+   * - R2-3
+     - No offset was budgeted for the start-up detector's decision on about 20 mV of
+       V(d) − V(qb), and the start-up row had no seeds.
+     - medium
+     - Project rows hold the detector's re-arm and release thresholds over ten seeds a
+       corner, and ``startup_mismatch`` runs the whole start-up with seeds.
+     - ``detector_rearm`` and ``detector_release`` met at every corner in det. Start-up
+       takes 41.5 to 50.0 µs at two seeds a corner (``startup_mismatch`` met).
+   * - R2-4
+     - The trimmed accuracy at 20 and 60 °C was judged on static-phase means, with chopped
+       records only at −40 and 105 °C, so a chopped output outside ±1 mV could pass.
+     - high
+     - ``benches/trim.py`` runs chopped records at 20 and 60 °C with the final codes and
+       prints ``err20_mv`` and ``err60_mv`` from them.
+     - The trimmed error is +0.08 / +0.44 / +0.15 mV at 20 °C and −0.00 / −0.02 / −0.22 mV
+       at 60 °C (``accuracy_20c``, ``accuracy_60c`` met).
    * - R1
-     - Chopped output above the static mean (pumped current from the sense tap into A)
-     - Equal 0.49 pF cap_cmim reservoirs on both chopper inputs in ``amp_front``; chop prints ``err_in_uv`` = (chopped − static mean)/4.5
-     - fresh-clone CI of e3ffa1e, drawn parts extracted: chop 7.3 / 4.3 / −5.3 µV at the input (tt / slow_cold / fast_hot, row ``input_error``); ``pump`` −0.001 nA (``signoff/core.toml``, doc/notes/310). Open: at ten tt seeds −26.6 to +72.0 µV, the chopper's residual offset (``input_error_mismatch``, 4 of 10 outside ±35 µV, doc/notes/315; pending)
+     - At tt and mid codes the chopped output settles 0.355 mV above the static mean
+       (0.392 mV at −40 °C) while V(sense) − V(A) averages 0.1 µV. The input chopper's switch
+       charge splits unequally and pumps 1.86 nA from the sense tap into A.
+     - high
+     - Equal 0.49 pF cap_cmim reservoirs sit on both chopper inputs (``amp_front``), and chop
+       prints ``err_in_uv``, the chopped output less the static mean over G = 4.5. The error
+       left at some seeds is the chopper's residual offset, which scales with the chopping
+       frequency (doc/notes/315).
+     - chop reads 7.3 / 4.3 / −5.3 µV (``input_error`` met), and the drawn input chopper
+       pumps −0.001 nA at tt (``signoff/core.toml``). Open at the seeds are −26.6 to
+       +72.0 µV over ten tt seeds with 4 outside ±35 µV (``input_error_mismatch``), and 0.08
+       to 0.52 mV over 18 trim seeds with 4 over 0.3 mV (``dc_agreement_mismatch``).
    * - R2
-     - Phases copy clk's duty
-     - Divide-by-two first cut drawn, held back (doc/notes/312)
-     - open: ``clk_duty`` in ``signoff/pending``
+     - Mismatch seed 2 with a 45 % clk reads vos +323 µV against ±150 µV, because the phases
+       copy clk's duty.
+     - high
+     - Comes with the clock divider, still to come. Its first cut made whole-circuit records
+       stop at clk edges (doc/notes/308, 312).
+     - Open as ``clk_duty``. It will be shown by chop at 40 and 60 % duty with seeds.
    * - R3
-     - vos near zero was a calibration of the replica
-     - ``err_in_uv`` beside vos; chop at slope codes 0 and 15 (``chop_at``)
-     - chop_at, fresh-clone CI of e3ffa1e, drawn parts extracted: slope 0 / 15 give 14.1 / 11.2 µV at the input and 11.9 / 6.4 µV offset (tt), 9.2 / 6.8 µV and 8.2 / 4.0 µV (slow_cold), 6.3 / −1.7 µV and 1.2 / −5.9 µV (fast_hot); the end codes start from their own hint (doc/notes/320); the replica is not re-sized
+     - vos ≈ 0.09 µV at tt is a calibration, because the replica rppd was sized at mid code
+       and tt.
+     - medium
+     - chop prints ``err_in_uv`` beside vos, and ``chop_at`` runs slope codes 0 and 15. The
+       replica is not re-sized, because the end codes meet ±35 µV.
+     - chop_at at slope codes 0 and 15 reads an offset of 11.9 and 6.4 µV at tt, 8.2 and
+       4.0 µV at slow_cold, and 1.2 and −5.9 µV at fast_hot (``offset_slope_codes`` met). Its
+       input-referred error is under DR4.
    * - R4
-     - Transients stop at xq1; slow_cold too slow
-     - One recipe in ``benches/fixture.sp`` (KLU, trap, ≤ 10 ns with clk running, Newton from the hint, then the transient op); the transient op alone was tried and undone (doc/notes/311); the NaN of Newton traced to the zero-bias dummy HBTs, which start off (doc/notes/317, 319)
-     - start-up records ran at slow_cold (10 / 200 µs ramps: 49.9 / 0 µs) and fast_hot (30.5 / 0 µs); the NaN is not bisected (doc/notes/312, ``hbt_nan``)
+     - Whole-circuit transients stop with "trouble with xq1", and a slow_cold start-up record
+       takes about 38 minutes.
+     - high
+     - One recipe in ``benches/fixture.sp`` (KLU, trapezoidal steps of at most 10 ns while
+       clk runs, reltol 1e-4, abstol 1e-13 in chopped records), and the 16 dummy HBTs start
+       off before every operating point (doc/notes/317, 319). The NaN at clock edges is not
+       bisected.
+     - Every whole-circuit bench ran to its end at every corner and seed, the slow_cold
+       start-up at 49.9 µs and 0 µs (10 and 200 µs ramps). The NaN at clock edges stays open
+       as ``hbt_nan``.
    * - R5
-     - Pending reasons quoted hand runs
-     - Reasons restated from this revision's runs
-     - ``signoff/pending``
+     - The pending reasons cited causes that their notes did not show, and quoted hand runs
+       where CI had stopped.
+     - low
+     - Every reason is restated from the last CI run at each landing.
+     - ``signoff/pending``, which quotes CI.
    * - R6
-     - Start-up shown only with clk running
-     - ``benches/startup_held.sp``: clk held low through the ramp, starting 60 µs later
-     - rows ``startup_clk_held`` (tt 41.4 µs), ``startup_clk_late`` (tt 0 µs)
+     - Start-up was shown only with the clock running, while the clock may come after the
+       supply.
+     - medium
+     - ``benches/startup_held.sp`` holds clk low through the ramp and starts it 60 µs later.
+     - startup_held reaches static phase 0 in 41.3 / 49.7 / 30.2 µs after a 10 µs ramp
+       (``startup_clk_held`` met), and ``startup_clk_late`` is met.
    * - R7
-     - ``make test`` needs pytest on the machine
-     - ``make test`` makes ``build/venv`` (system site packages, pytest)
-     - fresh clone with an empty HOME: 126 passed
+     - ``make test`` fails on a machine without pytest, and the pip of ``.ci/run`` fails
+       where python3 is the system's.
+     - medium
+     - ``make test`` makes its own virtual environment (``build/venv``, with the system's
+       site packages).
+     - ``make test`` in the fresh-clone ``.ci/run``.
    * - R8
-     - Loop bench copied the top; the hint stood twice
-     - ``bgr`` instantiates ``bgr_core`` with vga and vg joined; the loop bench breaks them in a one-line wrapper; one generated hint (``benches/hint.py``)
-     - loop at tt: 85.8°, both phases
+     - The loop bench copied the top cell, so a change or fault in ``bgr.sp`` never reached
+       the loop row, and the operating-point hint stood twice.
+     - medium
+     - ``bgr`` instantiates ``bgr_core`` with the amplifier output and the mirror gate as two
+       ports joined at the top, and the loop bench keeps them apart. One generated hint
+       (``benches/hint.py``) serves every deck.
+     - Phase margin 85.6 / 86.2 / 85.3° in loop, and ``tests/test_hint.py``.
    * - R9
-     - Tap resistance written R_u·L·6/70
-     - ``trim/design.py`` R_u·L(70 − L)/70; ``tests/test_design.py`` against a nodal solve
-     - R_th/R_f 0.254 in chop and the tester
+     - chop and the tester used R_th/R_f = 0.225 where the design gives 0.251 (12 µV),
+       because the tap resistance was written R_u·L·6/70.
+     - low
+     - ``trim/design.py`` uses R_u·L(70 − L)/70, and ``tests/test_design.py`` checks it
+       against a nodal solve.
+     - ``make test``. chop and the tester now use 0.254 at level code 32, ends included
+       (``trim/design.py``).
    * - R10
-     - Mirror ratio outside the choppers
-     - none needed (static, trimmed)
-     - drift rows (pending with the trim bench)
+     - The mirror's A/B ratio (σ 0.12 %, about 0.24 mV at the amplifier input) lies outside
+       the choppers.
+     - low
+     - None needed. The error is static and the trim removes it, and its drift falls in the
+       drift rows.
+     - Drift after trim is 7.5 to 20.2 ppm/°C over 18 seeds (``drift_mismatch`` met).
    * - R11
-     - Static phases solved as one
-     - Each static solution prints its phase and fails on the wrong one; the hint holds every node as .nodeset and .ic (doc/notes/311)
-     - psrr, loop at tt report phase 0 and 1
+     - With the divider, benches and the tester that set the phase by clk's level would solve
+       both "phases" as one and leave G·V_os (13.6 mV at seed 2) in the mean.
+     - high
+     - Each static solution prints its phase and fails on the wrong one, and the hint holds
+       every node (doc/notes/311). Setting the phase by ``en`` and then clk pulses comes with
+       the clock divider, still to come.
+     - psrr and loop report phases 0 and 1 at every corner. The divider's part is open as
+       ``clk_duty``.
    * - R12
-     - Power-up or en with clk high leaves the divider unknown
-     - Comes with the divider
-     - open with ``clk_duty``
+     - Power-up, or ``en`` rising while clk is high, leaves the divider in an unknown or
+       metastable phase, and the part then sits 2 to 4.5 % off.
+     - high
+     - Comes with the clock divider, still to come, which is held in phase 0 while ``en`` is
+       low or the core is dead (as revised by R21 and R22).
+     - Open as ``clk_duty``. It will be shown by start-up with clk held and by ``en`` toggled
+       at both clk levels.
    * - R13
-     - reltol 1e-3 for start-up
-     - Not adopted: every record runs at 1e-4
-     - —
+     - reltol 1e-3 stopped a start-up record, and allows about 0.7 mV on d and qb against the
+       detector's 5.3 mV margin.
+     - medium
+     - Not adopted. Every record runs at reltol 1e-4, because 1e-3 stopped 7 of 15 start-up
+       and enable records.
+     - Side-by-side runs in doc/notes/316 (schematic, b42c9ee).
    * - R14
-     - Ripple at 500 kHz
-     - Cc 18 pF puts the crossover near 98 kHz ahead of the divider; ripple read over 2 µs windows, each less the line through its neighbours' means (the filter's settling from phase 0 read as ripple, doc/notes/206)
-     - chop at tt, ten seeds: 0.018 to 0.125 mV (the raw peak-to-peak, 0.16 to 1.06 mV, is settling)
+     - At 500 kHz a 3σ offset gives about 0.67 mV of ripple at tt, and chop read the
+       peak-to-peak over half a period.
+     - medium
+     - chop reads the ripple over whole 2 µs windows, each less the line through its
+       neighbours' means (doc/notes/206). The 500 kHz case comes with the clock divider, and
+       C_f grows if a seed then reads over 0.5 mV.
+     - Ripple at 1 MHz is 0.0006 / 0.0005 / 0.0007 mV in chop, and 0.005 to 0.069 mV over
+       ten tt seeds (``ripple``, ``ripple_mismatch`` met). The same rows will show 500 kHz with the
+       divider (``clk_duty``).
    * - R15
-     - Sense reservoir and the detector
-     - Comes with the divider's slow_cold records
-     - open
+     - The sense reservoir adds about 3 to 4.6 ns × dV/dt to V(d) − V(qb) during the ramp,
+       which could release the detector early.
+     - medium
+     - No change. A release that lets the core fall back would fail the start-up row, which
+       needs the record within 1 % of the conducting solution.
+     - Start-up at slow_cold with the reservoirs in takes 49.9 µs after a 10 µs ramp, and
+       50.0 and 49.9 µs at two seeds.
    * - R16
-     - Tester's chopped records used gear
-     - The tester takes the fixture's recipe; a chopped record whose Newton start fails is reloaded and started by the transient op alone (doc/notes/311)
-     - fresh-clone CI of e3ffa1e, drawn parts extracted: the chopped records ran at every corner and seed (four a run, about 50 s each); at tt seed 2 the last start, the phase-0 solution with the array's HBTs off (doc/notes/320)
+     - The trim bench's chopped record at fast_hot seed 1 (and seeds 3 and 5 at fast_hot and
+       6 at tt) stops at 2.25 µs, because the tester integrated with gear.
+     - high
+     - The tester takes the fixture's recipe. A chopped record whose Newton start fails
+       starts from the transient op, and last from the phase-0 solution with the array's
+       HBTs off (doc/notes/311, 320).
+     - trim ran to its end at all 21 corners and seeds (doc/ci-time.md).
    * - R17
-     - Cold static sweeps failed
-     - A sweep's first point must come from Newton (a transient op there gave values that alternate from point to point); sweeps start at 20 or 60 °C from an op solved by Newton, later ones from the nearest code solved at that temperature; no node that a source drives is given as .nodeset (doc/notes/314)
-     - fresh-clone CI of e3ffa1e, drawn parts extracted: trim runs to its end at all three corners and 18 seeds: drift 7.5 / 17.0 / 14.3 ppm/°C (tt / slow_cold / fast_hot), seeds 7.5 to 20.2 ppm/°C; where Newton from the hint fails at a seed, it starts again from the transient op's end state (doc/notes/319)
+     - At slow_cold every static sweep of the trim bench fails, so no slow_cold trim figure
+       exists.
+     - high
+     - Every sweep starts from a Newton solution at 20 or 60 °C, and a transient op in its
+       place fails the sweep (doc/notes/314).
+     - trim runs at slow_cold with a drift of 17.0 ppm/°C, and 7.5 to 17.8 ppm/°C over six
+       seeds.
+   * - R18
+     - A whole-circuit record at ss, 3.6 V, −40 °C stops in its static solution, and psrr and
+       loop fail there too, because the fixture picks its hint by supply alone
+       (doc/notes/318).
+     - high
+     - In this revision hints are made at every corner, temperature and supply that a static
+       solution starts from, and each bench prints the hint it started from.
+     - It will be shown by ``make crossings`` and by every whole-circuit bench printing its
+       hint. Open as ``crossings`` until then.
+   * - R19
+     - Not a fault. Chop with a 2 µs clock period (500 kHz chopping, no divider) on tt seeds
+       1 to 4 cut vos at every seed (16.0 to 8.2 µV at seed 1), left the static mean's curvature bias (15 to 21 µV) as it was,
+       raised the ripple at seed 1 from 0.069 to 0.28 mV and cut a run's CPU time to 0.63×.
+     - none
+     - The divider is the lever for the residual, the duty and the CPU time at once. It
+       comes with the clock divider, still to come.
+     - Open as ``clk_duty`` and ``ci_cpu_time``.
+   * - R20
+     - At slow_cold seed 1 and 105 °C the trim bench reads the chopped level 0.523 mV off the
+       static mean (row 0.3 mV). The 12 µs record starts from static phase 0, and its lag correction
+       takes out 8.1 mV with a 4 to 6 % error.
+     - high
+     - In this revision the chopped records start at the mean of the two static phases.
+     - It will be shown by the trim bench, which prints each record's correction, and by
+       doc/notes/321.
+   * - R21
+     - With ``en`` low and clk running, a sampler that sees clk draws 0.1 to 0.4 µA against
+       the 20 nA of ``power_down``. Sampling behind the en-gated NAND instead turns ``en``
+       rising with clk high into a false edge.
+     - medium
+     - Comes with the clock divider, still to come. ``en`` keeps gating the input NAND, and
+       the divider's hold is released only at the second falling edge of the gated clock
+       after ``en`` rose.
+     - Open as ``clk_duty``. It will be shown by ``power_down`` with clk running and by
+       ``en`` toggled at both clk levels at every corner.
+   * - R22
+     - ``run`` releases the divider asynchronously, so about 1 start-up in 100 releases it
+       inside a clk edge, and for about 250 ns after ``en`` rises ``run`` still reads
+       "alive".
+     - high
+     - Comes with the clock divider, still to come. ``en`` and ``run`` pass through the same
+       two-stage sampler, the hold is asserted at once, and its release is armed only after
+       ``run`` has read "dead" since ``en`` rose.
+     - Open as ``clk_duty``. It will be shown by an enable record with ``en`` rising 20 ns
+       before a clk edge.
+   * - R23
+     - The plan's rule "hint at its own temperature, or continuation" forbids the slow_cold
+       trim's working start and prescribes the upward sweep that stopped at −35 °C.
+     - medium
+     - In this revision, as in R18, hints are made at 20 and 60 °C at each corner and at
+       each crossing's own point, and sweeps run outward from a hint, warm to cold.
+     - It will be shown by ``make crossings``, by every whole-circuit bench printing its
+       hint, and by trim at every corner and seed.
+   * - R24
+     - The CPU budget rested on reltol 1e-3 for start-up and enable, which stopped 7 of 15
+       records (doc/notes/316), and left out the duty rows with seeds.
+     - medium
+     - Every record stays at reltol 1e-4, and the budget is taken from measured costs. The
+       saving comes with the clock divider, still to come (0.63× a chopped run, R19), and
+       with records that end once their figure is decided.
+     - CI took 259 CPU-minutes against the aim of 200, by bench in doc/ci-time.md. Open as
+       ``ci_cpu_time``.
+   * - R25
+     - The residual budget counts the σ of one cascode instead of the pair's difference
+       (about 27 µV σ at 1 MHz), leaves out the PMOS cascodes, and ties the overlap to the
+       gap, which spans 8.1 to 16.3 ns over the crossings.
+     - medium
+     - Comes with the clock divider, still to come. The overlap of the output and load
+       choppers is set apart from the gap at 3 ns or less with a row of its own, and the
+       cascode areas grow 4× if a corner's worst seed still reads over 35 µV.
+     - Open as ``clk_duty``. It will be shown by the clkgen overlap row and by chop's
+       residual at the worst seed of each corner.
+   * - R26
+     - The review table stood in two files and its R2-1 row quoted first-landing figures.
+       ``trim/procedure.py`` opened with a summary that cited the plan, and most circuit
+       files open with paragraphs on ports and steps.
+     - low
+     - In this revision the table is this one file with the current figures, and
+       ``trim/procedure.py`` opens with a title.
+     - This file. The circuit files are read again at the next review.

@@ -142,3 +142,39 @@ def test_copied_core_rows_equal_the_originals():
         original = next(row for row in core if row["name"] == name)
         copy = next(row for row in crossing if row["name"] == name)
         assert [original.get(k) for k in keys] == [copy.get(k) for k in keys], name
+
+
+# chopped records at some crossings only
+def _add_cold(run):
+    config = (run / "cfg.toml").read_text()
+    _write(run / "cfg.toml", config + '\n[[corner]]\nname = "cold"\nprocess = "ss"\nvdd = 3.6\ntemp = -40\n')
+    spec = run / "out" / "cold" / "nominal" / "spec"
+    _write(spec / "table.md", TABLE.replace("hot", "cold"))
+    _write(spec / "ac" / "cold_phase_0" / "run.log", "gain_db = 59.0\n")
+    _write(spec / "ac" / "cold_phase_1" / "run.log", "gain_db = 58.0\n")
+    _write(spec / "dc" / "cold" / "run.log", "vout = 0.4\n")
+
+
+def test_record_runs_at_its_own_crossings_only(run):
+    _add_cold(run)
+    records = run / "out" / "cold" / "records" / "spec"
+    _write(records / "table.md", TABLE.replace("hot", "cold"))
+    _write(records / "dc2" / "cold" / "run.log", "vout = 0.3\n")
+    text, lines = document(run / "out", ["hot", "cold"], ["ac"], config="cfg.toml", root=run,
+                           records=["dc2"], record_corners=["cold"])
+    assert [(line["bench"], line["corner"]) for line in lines] == [("ac", "hot"), ("ac", "cold"), ("dc2", "cold")]
+    assert "| dc2 | not run | ran, no row |" in text
+    assert "--records dc2 --record-corners cold" in text
+
+
+def test_record_that_never_ran_is_failed(run):
+    _add_cold(run)
+    _, lines = document(run / "out", ["hot", "cold"], ["ac"], config="cfg.toml", root=run,
+                        records=["dc2"], record_corners=["hot"])
+    assert result(lines[-1]).startswith("failed")
+
+
+def test_record_corner_outside_the_crossings_fails(run):
+    with pytest.raises(ValueError):
+        document(run / "out", ["hot"], ["ac"], config="cfg.toml", root=run,
+                 records=["dc2"], record_corners=["cold"])

@@ -1,25 +1,4 @@
-"""Two-point production trim of bgr at 20 and 60 C.
-
-The output of the reference, at level code L and slope code s, is
-
-    V(T, L, s) = t(L) * [ X(T) + a * NF*V_T(T) * ln h(s) + Y(T) * h(s) ]
-
-where, from the design's resistor ratios (trim.design, rppd end terms included):
-    h(s) = g(s) / g(mid)   the PTAT current of Q1 at code s over that at mid code, with
-                           g(s) = (1 + R(d->t_s)/R2) * ln(8 (1 + R(d->t_s)/R2)) / R(t_s->qb)
-    a    = m * R_tap(mid) / R2   the CTAT gain from V_BE1 to the output at mid level
-    t(L) = R_tap(L) / R_tap(mid)
-and the two unknowns of each part, measured at each trim temperature:
-    X(T) = a * V_BE1(T) at mid code (the CTAT part at mid codes)
-    Y(T) = the PTAT part at mid codes.
-The middle term is V_BE1's own move when the slope code changes Q1's current.
-
-Steps (architecture.md, "Production procedure"; DR11): at 20 C and at 60 C measure mid codes
-and one other slope code; solve X and Y at each temperature; extend X(T) over -40..105 C with
-V_BE's curvature term and Y(T) as PTAT; pick the slope code whose predicted curve has the
-least box drift; pick the level code that centres 20 and 60 C on 0.600 V; program; verify both
-temperatures within +-1 mV. A failed verification is reported as a failure, never as codes.
-"""
+"""Two-point production trim of bgr."""
 
 import math
 from dataclasses import dataclass, field
@@ -36,7 +15,7 @@ SWEEP_TEMPS = tuple(float(t) for t in range(-40, 106, 5))
 VOLTS_RANGE = (0.30, 0.90)  # a measurement outside this is no working reference
 SLOPE_CODES = range(16)
 LEVEL_CODES = range(64)
-OTHER_SLOPE = 12  # the second slope code measured at each temperature (DR11)
+OTHER_SLOPE = 12  # the second slope code measured at each temperature
 RETRIES = 2  # level corrections after a failed verification, before reporting failure
 
 
@@ -86,6 +65,13 @@ class Ratios:
 
 
 def ratios(design, temp_c):
+    """The design's ratios at one temperature, rppd end terms included.
+
+    h(s) = g(s) / g(mid) is Q1's PTAT current at slope code s over that at mid code, with
+    g(s) = (1 + R(d->t_s)/R2) * ln(8 (1 + R(d->t_s)/R2)) / R(t_s->qb).
+    a = m * R_tap(mid) / R2 is the gain from V_BE1 to the output at mid level (m the output
+    mirror's ratio), and t(L) = R_tap(L) / R_tap(mid).
+    """
     def g(s):
         k = design.r_d_tap(s, temp_c) / design.r2(temp_c)
         return (1.0 + k) * math.log(8.0 * (1.0 + k)) / design.r1(s, temp_c)
@@ -108,7 +94,10 @@ class Parts:
 
 
 def solve_parts(design, volts):
-    """volts: {(temp, slope): V at mid level}. Returns Parts."""
+    """Solve X and Y at each trim temperature from volts {(temp, slope): V at mid level}.
+
+    X(T) = a * V_BE1(T) is the CTAT part and Y(T) the PTAT part, both at mid codes.
+    """
     x, y = {}, {}
     mid = design.SLOPE_MID
     for temp in TRIM_TEMPS:
@@ -122,6 +111,9 @@ def solve_parts(design, volts):
 
 def predict(design, parts, temp_c, level, slope):
     """Predicted output in volts, from the solved parts extended over temperature.
+
+    V(T, L, s) = t(L) * [X(T) + a * NF*V_T(T) * ln h(s) + Y(T) * h(s)]. The middle term is
+    V_BE1's own move when the slope code changes Q1's current.
 
     X(T) = a(T) * V_BE1(T), with V_BE1 = alpha + beta*T - (XIS - NF)*(kT/q)*ln(T/T1) (T in
     kelvin; Q1's current is PTAT, which takes NF from the exponent XIS); alpha and beta come
@@ -205,13 +197,18 @@ def trim(measure, design=None, program=None):
         result.log.append(f"measured {volts:.6f} V at {temp:g} C, level {level}, slope {slope}")
         return volts
 
+    # measure mid codes and the other slope code at both temperatures
     volts = {(t, s): take(t, design.LEVEL_MID, s) for t in TRIM_TEMPS for s in (design.SLOPE_MID, OTHER_SLOPE)}
     if abs(volts[(TRIM_TEMPS[0], OTHER_SLOPE)] - volts[(TRIM_TEMPS[0], design.SLOPE_MID)]) < 1e-4:
         raise MeasurementError("the slope code does not move the output: the slope trim is not working")
+
+    # solve the parts, then pick the codes
     result.parts = parts = solve_parts(design, volts)
     result.slope, drifts = best_slope(design, parts)
     result.predicted_drift_ppm = drifts[result.slope]
     result.level = best_level(design, parts, result.slope)
+
+    # program and verify, moving the level after a miss
     step_v = None
     for attempt in range(RETRIES + 1):
         if program is not None:
@@ -223,7 +220,7 @@ def trim(measure, design=None, program=None):
             return result
         if attempt == RETRIES:
             break
-        # Correct the level by the mean error, in steps of the design's local level step.
+        # correct the level by the mean error, in the design's local level steps
         r = ratios(design, 40.0)
         here = result.level
         there = here + 1 if here < max(LEVEL_CODES) else here - 1
