@@ -12,7 +12,7 @@ let fail = 0
 foreach phase 0 1
   alterparam ph = $phase
   reset
-  optran 1 0 0 50n 100u 0
+  optran $&newton 0 0 50n 100u 0
   * dummy HBTs start off (doc/notes/319)
   foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
     alter $dummy off = 1

@@ -127,6 +127,40 @@ def reached_state(point, phase, slope):
     return nodes
 
 
+def newton_fails(point, phase, newton=True):
+    """Whether the benches' operating point from the written hint needs ngspice's transient op:
+    an op of the whole bgr (schematic) at the point, Newton first or the transient op alone.
+    A failed transient op as well is an error."""
+    folder = ROOT / "build" / "hint" / f"check_{point['name']}_{phase}_{int(newton)}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text((run_folder(point, 0, SLOPES[0]) / ".spiceinit").read_text())
+    cells = sorted(path for path in (ROOT / "circuits").glob("*.sp"))
+    fixture = (ROOT / "benches" / "fixture.sp").read_text().replace(INCLUDE, OUTPUT.read_text())
+    lines = [f"hint check: op of bgr at {point['name']}, phase {phase}", *header(point),
+             *(f".include {path}" for path in cells), fixture,
+             "xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr",
+             f".param ph={phase}", ".control", "set num_threads=1",
+             f"optran {int(newton)} 0 0 50n 100u 0",
+             "foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6",
+             "  alter $dummy off = 1", "end", "op", "let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000",
+             'echo "vdc_mv = $&vdc"', ".endc", ".end"]
+    (folder / "check.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "run.log").write_text(log)
+    where = f"{point['name']} phase {phase}"
+    hint_line = next((line for line in log.splitlines() if line.startswith("hint: ")), "")
+    if not hint_line.startswith(f"hint: {point['name']},"):
+        raise RuntimeError(f"{where}: the fixture took another hint ({hint_line or 'none printed'})")
+    vdc = re.search(r"^vdc_mv = ([-+0-9.eE]+)", log, re.M)
+    if run.returncode != 0 or re.search(r"^Error", log, re.M) or not vdc or float(vdc[1]) < 20:
+        raise RuntimeError(f"{where}: no operating point from the hint, see {folder / 'run.log'}")
+    failed = "Transient op started" in log
+    print(f"hint: {where}: Newton {'failed' if failed else 'converged'}" if newton else
+          f"hint: {where}: transient op alone converged", flush=True)
+    return failed
+
+
 def hinted(name):
     return not DRIVEN.match(name) and not name.startswith(DRAWN)
 
@@ -173,12 +207,13 @@ def chain(variable, values, branch):
     return block + [".endif"]
 
 
-def point_block(point, index, solved):
-    """One point's hint: its number for the benches' print, both phases at mid code, then the
-    end codes' nodes that differ from mid code's (a later card of a node replaces an earlier)."""
+def point_block(point, index, solved, newton=True):
+    """One point's hint: its number for the benches' print, its start (Newton first, or the
+    transient op alone), both phases at mid code, then the end codes' nodes that differ from
+    mid code's (a later card of a node replaces an earlier)."""
     name = point["name"]
     mid, ends = SLOPES[0], SLOPES[1:]
-    block = [f".csparam hintpoint={index}"]
+    block = [f".csparam hintpoint={index}", f".csparam newton={int(newton)}"]
     for slope in (mid, *ends):
         if slope != mid:
             side = {0: "< 0.5", 15: "> 14.5"}[slope]
@@ -195,7 +230,7 @@ def point_block(point, index, solved):
     return block + [".endif"]
 
 
-def hint_chain(table, solved, rsh):
+def hint_chain(table, solved, rsh, no_newton=()):
     """Nested .if chains on vdd, the kit's rsh_rppd and htemp, each taking the nearest point."""
     index = {point["name"]: k + 2 for k, point in enumerate(table)}  # 1 is "none"
 
@@ -204,7 +239,8 @@ def hint_chain(table, solved, rsh):
 
         def by_res(value):
             inner = {point["temp"]: point for point in group if rsh[point["name"]] == value}
-            return chain("htemp", inner, lambda temp: point_block(inner[temp], index[inner[temp]["name"]], solved))
+            return chain("htemp", inner, lambda temp: point_block(
+                inner[temp], index[inner[temp]["name"]], solved, inner[temp]["name"] not in no_newton))
 
         return chain("rsh_rppd", {rsh[point["name"]] for point in group}, by_res)
 
@@ -236,7 +272,7 @@ def word_list(variable, words):
     return lines + [line + " )"]
 
 
-def write(table, solved, path=OUTPUT):
+def write(table, solved, path=OUTPUT, no_newton=()):
     rsh = {point["name"]: sheet_resistance(point.get("res", "typ")) for point in table}
     names, mean_lines = mean_start(solved[(table[0]["name"], 0, SLOPES[0])])
     lines = [
@@ -247,10 +283,13 @@ def write(table, solved, path=OUTPUT):
         "* Each point holds every node of its static solution as .nodeset for Newton and as .ic for",
         "* the transient op that follows when Newton fails (optran 1 0 0 in every deck; either alone",
         "* failed at some corner, doc/notes/311). At the end slope codes a second block replaces the",
-        "* nodes more than 1 mV from mid code's (doc/notes/320). hint = 0 drops it all.",
+        "* nodes more than 1 mV from mid code's (doc/notes/320). hint = 0 drops it all. newton = 0",
+        "* marks a point where Newton failed from the hint in make hint's own check, and the benches'",
+        "* operating points there take the transient op alone (doc/notes/322).",
         ".csparam hintpoint=1",
+        ".csparam newton=1",
         ".if (hint > 0.5)",
-        *hint_chain(table, solved, rsh),
+        *hint_chain(table, solved, rsh, no_newton),
         ".endif",
         "",
         "* start of the chopped records",
@@ -267,6 +306,7 @@ def write(table, solved, path=OUTPUT):
 def main(argv):
     table = points()
     jobs = [(point, phase, slope) for slope in SLOPES for point in table for phase in (0, 1)]
+    workers = int(os.environ.get("HINT_JOBS", min(6, os.cpu_count() or 1)))
     if argv == ["--from-runs"]:
         # rewrite from the records that build/hint already holds
         print(f"hint: reading {len(jobs)} power-up records under build/hint", flush=True)
@@ -274,12 +314,30 @@ def main(argv):
     elif argv:
         sys.exit("usage: hint.py [--from-runs]")
     else:
-        workers = int(os.environ.get("HINT_JOBS", min(6, os.cpu_count() or 1)))
         print(f"hint: {len(jobs)} power-up transients at {len(table)} points, {workers} at a time", flush=True)
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             solutions = list(pool.map(lambda job: power_up(*job), jobs))
     solved = {(point["name"], phase, slope): nodes for (point, phase, slope), nodes in zip(jobs, solutions)}
     write(table, solved)
+
+    # mark the points where Newton fails from the hint and the transient op alone converges
+    # Where Newton fails, ngspice's transient op starts from its last iterate: at ss_3v0_105c
+    # that ended in a NaN, while at ff_wcs the transient op alone did (doc/notes/322).
+    checks = [(point, phase) for point in table for phase in (0, 1)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        failed = list(pool.map(lambda check: newton_fails(*check), checks))
+    tried = [check for check, fail in zip(checks, failed) if fail]
+    alone = {}
+    for point, phase in tried:
+        try:
+            newton_fails(point, phase, newton=False)
+            alone.setdefault(point["name"], True)
+        except RuntimeError as failure:
+            print(f"hint: {failure}; Newton first kept", flush=True)
+            alone[point["name"]] = False
+    no_newton = sorted(name for name, works in alone.items() if works)
+    write(table, solved, no_newton=no_newton)
+    print(f"hint: transient op alone at {', '.join(no_newton) or 'no point'}")
     print(f"hint: wrote {OUTPUT.relative_to(ROOT)}")
 
 

@@ -16,7 +16,7 @@ xcore vdd vss en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref vga 
 
 .control
 * solve the static phase from the hint and check it
-optran 1 0 0 50n 100u 0
+optran $&newton 0 0 50n 100u 0
 * dummy HBTs start off (doc/notes/319)
 foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
   alter $dummy off = 1
@@ -38,7 +38,7 @@ end
 
 * sweep the loop gain from a fresh operating point
 reset
-optran 1 0 0 50n 100u 0
+optran $&newton 0 0 50n 100u 0
 foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
   alter $dummy off = 1
 end

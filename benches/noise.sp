@@ -15,7 +15,7 @@ xrtest rt 0 0 rppd w=1u l=384.4u b=0
 
 .control
 * solve the static phase from the hint and check it
-optran 1 0 0 50n 100u 0
+optran $&newton 0 0 50n 100u 0
 * dummy HBTs start off (doc/notes/319)
 foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
   alter $dummy off = 1
@@ -35,7 +35,7 @@ end
 * ngspice has no periodic noise analysis, so the chopper is held in one phase: the input
 * pair's flicker counts in full, and the figure is a pessimistic estimate.
 reset
-optran 1 0 0 50n 100u 0
+optran $&newton 0 0 50n 100u 0
 foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
   alter $dummy off = 1
 end
@@ -54,7 +54,7 @@ echo "vn1k_nv = $&vn1k_nv"
 
 * check that the kit's rppd makes thermal noise (1.00 against sqrt(4kTR) at 27 C)
 reset
-optran 1 0 0 50n 100u 0
+optran $&newton 0 0 50n 100u 0
 foreach dummy $dummies1 $dummies2 $dummies3 $dummies4 $dummies5 $dummies6
   alter $dummy off = 1
 end

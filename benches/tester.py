@@ -18,6 +18,9 @@ SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before it
 # leaves them out; the tester's seeds held them, and Newton from an exact seed failed)
 DRIVEN = re.compile(r"(patc|pat1|enp|ens|clks|vsups|[ls]\ds)$")
 
+# clk and the clock generator, left at phase 0 in a chopped record's start
+CLOCKED = re.compile(r"^(clk|xdut\.xcore\.(p[12]m?b?|xclk\..+))$")
+
 
 def array_hbts(netlist_text):
     """Device names of every npn13G2 in hbt_array, as ngspice names them inside the bench."""
@@ -67,6 +70,14 @@ def parse_value(lines, name):
     return found
 
 
+def hint_name(lines):
+    """The hint's name from ngspice's answer to echo "hint = ...", or SimulationError."""
+    names = [match[1] for match in (re.match(r"hint = ([A-Za-z]\w*)\s*$", line) for line in lines) if match]
+    if not names:
+        raise SimulationError(f"ngspice named no hint: {' | '.join(lines[-3:])}")
+    return names[-1]
+
+
 def read_raw(path):
     """An ngspice ascii rawfile: (names, rows), rows a list of lists of floats, one a point."""
     try:
@@ -96,6 +107,18 @@ def filter_settled(vref_mean, tap_mean, r_th, r_f):
     if r_f <= 0 or r_th < 0:
         raise ValueError("the filter needs R_f > 0 and R_th >= 0")
     return vref_mean + (1.0 + r_th / r_f) * (tap_mean - vref_mean)
+
+
+def mean_start(phase0, phase1):
+    """A chopped record's start: every node at the mean of the two static phases, the clock
+    generator's (CLOCKED) at phase 0. From the clock generator's nodes averaged too, Newton
+    failed once at slow_cold seed 1."""
+    if set(phase0) != set(phase1):
+        raise ValueError(f"the phases hold different nodes: {sorted(set(phase0) ^ set(phase1))[:3]}")
+    for volts in (*phase0.values(), *phase1.values()):
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
+            raise ValueError(f"{volts!r} is not a finite voltage")
+    return {node: phase0[node] if CLOCKED.match(node) else (phase0[node] + phase1[node]) / 2 for node in phase0}
 
 
 def start_temp(home, trim_temps):
@@ -163,11 +186,13 @@ class SpiceTester:
         self.seconds = {"static": 0.0, "chopped": 0.0}
         self.loaded = None
         self.static = {}      # (level, slope) -> {temp: (v0, v1)}
-        self.nodes = {}       # (level, slope, temp) -> {node: volts}, phase 0, final codes only
+        self.nodes = {}       # (level, slope, phase, temp) -> {node: volts}, final codes only
         self.starts = {}      # (phase, temp) -> {(level, slope): {node: volts}}, solved points
         self.start_temp = None  # where every sweep starts (_start)
         self.final = set()    # codes named by program(): swept over the whole range
         self.counts = {"sweeps": 0, "points": 0, "transients": 0}
+        self.chop_starts = {}  # temp -> the start its chopped record ran from
+        self.hints = set()     # the hints that static solutions started from, with temperature
 
     def command(self, text):
         """Send lines to ngspice; return what it printed. An error line fails the sample."""
@@ -267,19 +292,27 @@ class SpiceTester:
         by Newton from the transient op's end state that ngspice reached in its place (with the
         dummy HBTs off, doc/notes/319; the mismatch seeds at fast_hot needed it)."""
         self._load({}, "static.sp")
-        self.set(**code_params(level, slope), ph=phase, chop=0)
+        self.set(**code_params(level, slope), ph=phase, chop=0, htemp=temp)
         try:
             self._newton("op", temp)
         except SimulationError as failure:
+            self._note_hint(temp, ", then the transient op's end state")
             self.log.write(f"tester: {failure}; again from the transient op's end state\n")
             seed = self._written()
             self._load(seed, "static_seed.sp", cards=(".nodeset",))
             self.set(**code_params(level, slope), ph=phase, chop=0)
             self._newton("op", temp)
+        else:
+            self._note_hint(temp)
         volts = self._written()
         self._check({f"v({name})": volts[name] for name in ("xdut.xcore.d", "xdut.xcore.qb", "xdut.xcore.run", "xdut.xcore.p2")},
                     f"operating point at {temp:g} C, level {level}, slope {slope}", phase)
         return volts
+
+    def _note_hint(self, temp, then=""):
+        """Keep the name of the hint that the last reset took."""
+        name = hint_name(self.command('echo "hint = $hintnames[$&hintpoint]"'))
+        self.hints.add(f"{name} at {temp:g} C{then}")
 
     def _written(self):
         """Every node voltage of the last operating point."""
@@ -368,10 +401,10 @@ class SpiceTester:
         start = self._start(level, slope)
         for phase in (0, 1):
             for first, stop, step in temperature_plan(start, temps):
-                values, nodes = self._sweep(level, slope, phase, first, stop, step, keep and phase == 0)
+                values, nodes = self._sweep(level, slope, phase, first, stop, step, keep)
                 curves[phase].update(values)
                 for temp, volts in nodes.items():
-                    self.nodes[(level, slope, temp)] = volts
+                    self.nodes[(level, slope, phase, temp)] = volts
         known = self.static.setdefault((level, slope), {})
         for temp in curves[0]:
             known[temp] = (curves[0][temp], curves[1][temp])
@@ -409,42 +442,63 @@ class SpiceTester:
     def chopped(self, temp_c, level, slope, settle=8e-6, window=4e-6, design=None):
         """The chopped output's settled level, volts; returns (vchop, vmean, vref_mean, lag).
 
-        The record starts from this code's static phase-0 solution at temp_c, every node held
-        by .ic and the output preset to the static mean (DR9), settles for `settle` and
-        averages vref and the tap over `window`, two whole chopping periods. The filter's lag
-        is taken out rather than waited for (doc/notes/106): vref's only DC path is the filter,
-        so with R_th the tap's source resistance the settled level is
+        The record starts from this code's two static solutions at temp_c (mean_start), every
+        node held by .ic, settles for `settle` and averages vref and the tap over `window`, two
+        whole chopping periods. The filter's lag is taken out rather than waited for
+        (doc/notes/106): vref's only DC path is the filter, so with R_th the tap's source
+        resistance the settled level is
             mean(vref) + (1 + R_th/R_f) * (mean(tap) - mean(vref)),
-        and `lag` is that correction."""
+        and `lag` is that correction. The start each record ran from is kept in chop_starts."""
         if design is None:
             from trim import design
         v0, v1 = self.static_phases(temp_c, level, slope)
         vmean = (v0 + v1) / 2
         temp = round(float(temp_c), 6)
-        nodes = self.nodes.get((level, slope, temp))
-        if nodes is None:
+        phases = [self.nodes.get((level, slope, phase, temp)) for phase in (0, 1)]
+        if None in phases:
             self.final.add((level, slope))
             self._characterise(level, slope, {temp} | set(self.trim_temps))
-            nodes = self.nodes[(level, slope, temp)]
+            phases = [self.nodes[(level, slope, phase, temp)] for phase in (0, 1)]
         began = time.monotonic()
-        self._load(dict(nodes, vref=vmean), f"chop_{temp:g}.sp")
-        self.set(**code_params(level, slope), ph=0, chop=1)
         stop = settle + window
 
         def run():
             self.command(f"option temp={temp_c}")
             self.command("save vref xdut.xcore.tap")
-            self.command(f"tran 2n {stop:.9g} 0 10n")
+            return self.command(f"tran 2n {stop:.9g} 0 10n")
 
-        try:
-            self._first_point(run)
-        except SimulationError as failure:
+        # start from the mean by Newton, then by Newton with every HBT of the array off
+        # At 105 C (slow_cold seeds 1 and 2, phases 32 mV apart) Newton from the mean failed and
+        # converged with the HBTs off. A transient op in Newton's place holds no .ic and lands
+        # on phase 0's static solution, so it fails the mean start (doc/notes/321).
+        self._load(mean_start(*phases), f"chop_{temp:g}.sp")
+        self.set(**code_params(level, slope), ph=0, chop=1)
+        for all_off in (False, True):
+            self.all_off = all_off
+            try:
+                # probe the first point alone, so that a failed start costs no whole record
+                self.reset(newton=True)
+                self.command(f"option temp={temp_c}")
+                if any("Transient op started" in line for line in self.command("tran 1n 1n")):
+                    raise SimulationError("Newton found no first point, the transient op did")
+                self.command("destroy all")
+                self.reset(newton=True)
+                if any("Transient op started" in line for line in run()):
+                    raise SimulationError("Newton found no first point, the transient op did")
+                self.chop_starts[temp] = "mean of both phases" + ", HBTs off" * all_off
+                break
+            except SimulationError as failure:
+                self.log.write(f"tester: from the mean{', HBTs off' * all_off}: {failure}\n")
+            finally:
+                self.all_off = False
+        else:
             # last start: the phase-0 solution unpreset, with every HBT of the array off
             # Both starts failed at tt seed 2, 105 C (doc/notes/320); the lag correction below
             # takes out the filter's part of the missing preset.
-            self.log.write(f"tester: {failure}; again from the static phase-0 solution, HBTs off\n")
-            self._load(nodes, f"chop_{temp:g}_static.sp")
+            self.log.write("tester: again from the static phase-0 solution, HBTs off\n")
+            self._load(phases[0], f"chop_{temp:g}_static.sp")
             self.set(**code_params(level, slope), ph=0, chop=1)
+            self.chop_starts[temp] = "phase 0, HBTs off"
             self.all_off = True
             try:
                 self._first_point(run)

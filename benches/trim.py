@@ -33,7 +33,9 @@ def main():
         chopped = {t: tester.chopped(t, level, slope) for t in CHOP_TEMPS}
         for t, (vchop, vmean, vraw, lag) in chopped.items():
             print(f"note: {t:g} C: chopped {vchop:.6f} V (window mean of vref {vraw:.6f} V, filter lag "
-                  f"{lag * 1e3:+.4f} mV), static mean {vmean:.6f} V")
+                  f"{lag * 1e3:+.4f} mV, start {tester.chop_starts[t]}), static mean {vmean:.6f} V, "
+                  f"chopped - static {(vchop - vmean) * 1e3:+.4f} mV")
+        print(f"note: static solutions started from the hint {', '.join(sorted(tester.hints))}")
         print(f"note: {tester.counts['sweeps']} dc sweeps ({tester.counts['points']} points), "
               f"{tester.counts['transients']} chopped transients")
         static_s, chopped_s = tester.seconds["static"], tester.seconds["chopped"]

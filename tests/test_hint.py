@@ -132,3 +132,11 @@ def test_word_list_lines_are_whole():
 def test_no_nodes_give_no_card():
     assert hint.cards([]) == []
     assert hint.cards(["v(a)=1.0000"]) == [".nodeset v(a)=1.0000", ".ic v(a)=1.0000"]
+
+
+def test_newton_flag_follows_the_points_named():
+    lines = hint.hint_chain(TABLE, solved(0.04), RSH, no_newton=["best"])
+    best = lines.index(".csparam hintpoint=4")
+    assert lines[best + 1] == ".csparam newton=0"
+    assert lines.count(".csparam newton=0") == 1
+    assert lines.count(".csparam newton=1") == len(TABLE) - 1

@@ -183,3 +183,65 @@ def test_array_hbts_reads_an_extraction():
 def test_array_hbts_refuses_a_netlist_without_the_array(text):
     with pytest.raises(tester.SimulationError):
         tester.array_hbts(text)
+
+
+# ------------------------------------------------------------------ the chopped record's start
+
+from tester import CLOCKED, mean_start  # noqa: E402
+
+
+@pytest.mark.parametrize("node", ["clk", "xdut.xcore.p1", "xdut.xcore.p1b", "xdut.xcore.p1m", "xdut.xcore.p1mb",
+                                  "xdut.xcore.p2", "xdut.xcore.p2mb", "xdut.xcore.xclk.n1", "xdut.xcore.xclk.da3"])
+def test_clocked_names_the_clock_generator(node):
+    assert CLOCKED.match(node)
+
+
+@pytest.mark.parametrize("node", ["clks", "vref", "xdut.xcore.pbias", "xdut.xcore.pcas", "xdut.xcore.p3",
+                                  "xdut.xcore.xamp.p1", "xdut.xcore.xclk", "xdut.xcore.p1x", "xdut.xcore.xclkx.n1"])
+def test_clocked_leaves_the_analog_nodes(node):
+    assert not CLOCKED.match(node)
+
+
+PHASE0 = {"vref": 0.5950, "xdut.xcore.tap": 0.5800, "xdut.xcore.xamp.ra": 0.7700,
+          "clk": 0.0, "xdut.xcore.p1": 3.0, "xdut.xcore.p2": 0.0, "xdut.xcore.xclk.n1": 3.0}
+PHASE1 = {"vref": 0.6030, "xdut.xcore.tap": 0.6240, "xdut.xcore.xamp.ra": 0.7760,
+          "clk": 3.0, "xdut.xcore.p1": 0.0, "xdut.xcore.p2": 3.0, "xdut.xcore.xclk.n1": 0.0}
+
+
+def test_mean_start_averages_the_analog_nodes_only():
+    start = mean_start(PHASE0, PHASE1)
+    assert start == pytest.approx({"vref": 0.5990, "xdut.xcore.tap": 0.6020, "xdut.xcore.xamp.ra": 0.7730,
+                                   "clk": 0.0, "xdut.xcore.p1": 3.0, "xdut.xcore.p2": 0.0,
+                                   "xdut.xcore.xclk.n1": 3.0}, abs=1e-12)
+    # the clock generator follows the first argument, the analog nodes do not care
+    swapped = mean_start(PHASE1, PHASE0)
+    assert swapped["clk"] == 3.0 and swapped["xdut.xcore.p1"] == 0.0
+    assert swapped["xdut.xcore.tap"] == pytest.approx(start["xdut.xcore.tap"], abs=1e-12)
+
+
+@pytest.mark.parametrize("phase0, phase1", [
+    ({k: v for k, v in PHASE0.items() if k != "xdut.xcore.tap"}, PHASE1),   # a node missing
+    (PHASE0, dict(PHASE1, extra=0.1)),                                     # a node too many
+    (PHASE0, dict(PHASE1, vref=float("nan"))),                             # not a number
+    (dict(PHASE0, clk=float("inf")), PHASE1),                              # not finite, clocked
+    (PHASE0, dict(PHASE1, vref="0.6")),                                    # not a float
+])
+def test_mean_start_refuses_garbled(phase0, phase1):
+    with pytest.raises(ValueError):
+        mean_start(phase0, phase1)
+
+
+# ------------------------------------------------------------------ hint names
+
+from tester import hint_name  # noqa: E402
+
+
+def test_hint_name_known_answer():
+    lines = ['ngspice 4513 -> echo "hint = $hintnames[$&hintpoint]"', "hint = fast_hot_60c"]
+    assert hint_name(lines) == "fast_hot_60c"
+
+
+@pytest.mark.parametrize("lines", [[], ["ngspice 12 -> echo"], ["hint = "], ["hint = $hintnames[2]"]])
+def test_hint_name_refuses_garbled(lines):
+    with pytest.raises(SimulationError):
+        hint_name(lines)
