@@ -21,7 +21,7 @@ help:
 	@echo "make layout          the drawn parts' GDS under build/layout/ (Magic)"
 	@echo "make rules           the project's own check of LU.b and wide-metal spacing on them"
 	@echo "make signoff         layout, then signoff run on every configuration in signoff/"
-	@echo "make hint            rewrite the operating-point hints, benches/hint.sp (about 17 min on 5 cores)"
+	@echo "make hint            rewrite the operating-point hints, benches/hint.sp (about 25 min on 5 cores)"
 	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 

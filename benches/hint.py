@@ -22,7 +22,7 @@ STUB = ".csparam hintpoint=1\n.control\nset hintnames = ( none )\n.endc"  # the 
 # voids the run (hbt_array as xq, core_res as xr, amp_front as xamp.xfr).
 DRAWN = ("xdut.xcore.xq.", "xdut.xcore.xr.", "xdut.xcore.xamp.xfr.")
 TRIM_TEMPS = (20, 60)  # where the trim tester's sweeps start
-SLOPES = (8, 0, 15)    # mid code first, then the end codes of chop_at
+SLOPES = (8, 0, 15)    # mid code first, then the end codes of chop_at, at the locked corners only
 OVERRIDE_V = 1e-3      # end codes' nodes further than this from the mid code's
 MODEL_FILES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
                ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
@@ -46,7 +46,8 @@ def sheet_resistance(res, library=None):
 
 def points(limits=None, crossings=None):
     """Every corner, temperature and supply that a static solution starts from: each locked
-    corner at its own temperature and at the trim temperatures, each crossing at its own."""
+    corner at its own temperature (with the end slope codes, ends) and at the trim
+    temperatures, each crossing at its own."""
     limits = tomllib.loads(pathlib.Path(limits or ROOT / "signoff" / "bgr.limits.toml").read_text())
     crossings = tomllib.loads(pathlib.Path(crossings or ROOT / "benches" / "crossings.toml").read_text())
     found = []
@@ -54,7 +55,7 @@ def points(limits=None, crossings=None):
         for temp in (corner["temp"], *TRIM_TEMPS):
             name = corner["name"] if temp == corner["temp"] else f"{corner['name']}_{temp}c"
             if all(point["name"] != name for point in found):
-                found.append(dict(corner, name=name, temp=temp))
+                found.append(dict(corner, name=name, temp=temp, ends=temp == corner["temp"]))
     found += [dict(corner) for corner in crossings["corner"]]
     keys = [(point["vdd"], point.get("res", "typ"), point["temp"]) for point in found]
     if len(set(keys)) != len(keys):
@@ -212,7 +213,7 @@ def point_block(point, index, solved, newton=True):
     transient op alone), both phases at mid code, then the end codes' nodes that differ from
     mid code's (a later card of a node replaces an earlier)."""
     name = point["name"]
-    mid, ends = SLOPES[0], SLOPES[1:]
+    mid, ends = SLOPES[0], SLOPES[1:] if point.get("ends") else ()
     block = [f".csparam hintpoint={index}", f".csparam newton={int(newton)}"]
     for slope in (mid, *ends):
         if slope != mid:
@@ -227,7 +228,7 @@ def point_block(point, index, solved, newton=True):
             block.append(".if (ph < 0.5)" if phase == 0 else ".else")
             block += initial(nodes)
         block.append(".endif")
-    return block + [".endif"]
+    return block + [".endif"] if ends else block
 
 
 def hint_chain(table, solved, rsh, no_newton=()):
@@ -305,7 +306,8 @@ def write(table, solved, path=OUTPUT, no_newton=()):
 
 def main(argv):
     table = points()
-    jobs = [(point, phase, slope) for slope in SLOPES for point in table for phase in (0, 1)]
+    jobs = [(point, phase, slope) for slope in SLOPES for point in table for phase in (0, 1)
+            if slope == SLOPES[0] or point.get("ends")]
     workers = int(os.environ.get("HINT_JOBS", min(6, os.cpu_count() or 1)))
     if argv == ["--from-runs"]:
         # rewrite from the records that build/hint already holds

@@ -1,4 +1,4 @@
-"""Transistor tester of the trim bench: the procedure's measure() against the whole bgr."""
+"""Transistor tester of the trim bench."""
 
 import math
 import pathlib

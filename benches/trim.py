@@ -1,4 +1,4 @@
-"""Trim bench: the production procedure against the transistors, then drift and chopped checks."""
+"""Trim bench on the transistors."""
 
 import os
 import pathlib

@@ -1,5 +1,4 @@
 # Corner crossings table
-# Writes doc/crossings.md from the run folder of `make crossings`.
 
 import argparse
 import pathlib

@@ -9,7 +9,7 @@ saved = list(sys.path)
 import hint  # noqa: E402
 sys.path[:] = saved
 
-TABLE = [{"name": "cold", "vdd": 3.0, "temp": -40, "res": "wcs"},
+TABLE = [{"name": "cold", "vdd": 3.0, "temp": -40, "res": "wcs", "ends": True},
          {"name": "cold_20c", "vdd": 3.0, "temp": 20, "res": "wcs"},
          {"name": "best", "vdd": 3.0, "temp": 105, "res": "bcs"},
          {"name": "hot", "vdd": 3.6, "temp": 105, "res": "bcs"}]
@@ -55,7 +55,9 @@ def test_hint_chain_goes_by_supply_then_resistor_then_temperature():
     assert lines[2] == ".csparam hintpoint=4"
     cold = lines.index(".if (htemp < -10)")
     assert lines[cold + 1] == ".csparam hintpoint=2"
-    assert lines.count(".if (ph < 0.5)") == 3 * len(TABLE)
+    # the end codes at cold alone
+    assert lines.count(".if (ph < 0.5)") == 3 + (len(TABLE) - 1)
+    assert lines.count(".if (8*s3 + 4*s2 + 2*s1 + s0 < 0.5)") == 1
 
 
 def test_end_code_keeps_only_the_nodes_that_moved():
@@ -75,7 +77,7 @@ def test_end_code_threshold_either_way(offset):
 
 def test_a_missing_solution_fails():
     nodes = solved(0.04)
-    del nodes[("hot", 1, 0)]
+    del nodes[("cold", 1, 0)]
     with pytest.raises(KeyError):
         hint.hint_chain(TABLE, nodes, RSH)
 
@@ -100,9 +102,11 @@ def test_sheet_resistance_known_answer(tmp_path):
 
 
 def test_points_cover_the_trim_temperatures_and_crossings():
-    names = [point["name"] for point in hint.points()]
+    table = hint.points()
+    names = [point["name"] for point in table]
     assert {"tt", "tt_20c", "tt_60c", "slow_cold_20c", "fast_hot_60c", "ss_3v6_m40c"} <= set(names)
     assert len(names) == len(set(names))
+    assert sorted(point["name"] for point in table if point.get("ends")) == ["fast_hot", "slow_cold", "tt"]
 
 
 def test_points_that_share_a_key_fail(tmp_path):

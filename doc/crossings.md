@@ -37,15 +37,17 @@ Each crossing is a locked extreme with one axis moved to the other end of its ra
 | psrr | bias, mirror, level_dac, out_filter, amp | operating point and .ac in each static phase |
 | loop | bias, mirror, amp | operating point and .ac in each static phase |
 | det | startup | two DC sweeps at each of ten seeds, as its rows are defined |
+| chop | every block | one 24 µs chopped record from both static phases' mean |
+| startup_held | every block | a 10 µs and a 200 µs supply ramp with clk held, then clocked |
 
-The clocked transients of the whole circuit (chop, chop_at, startup, startup_held, enable, trim)
-and noise are not run at the crossings because they cost minutes to tens of minutes a run.
+The two chopped records of the whole circuit, chop and startup_held, run at ss_3v6_m40c and
+ff_3v0_105c only. The other clocked transients (chop_at, startup, enable, trim) and noise are not
+run at the crossings because they cost minutes to tens of minutes a run.
 
-Note that two benches choose their operating levels by supply alone. `det` holds qb at 0.733 V
-below 3.15 V and at 0.518 V above 3.45 V (the running core's level at slow_cold and fast_hot),
-and the fixture of psrr and loop takes its operating-point hint the same way. At ff_3v0_105c and
-ss_3v0_105c they therefore use the cold levels, and at ss_3v6_m40c the hot ones. A failed
-operating point at those crossings can come from the hint rather than the circuit.
+Every whole-circuit bench starts its static solutions from the hint of its own crossing, which
+the fixture picks by supply, resistor corner and temperature (`benches/hint.py`), and prints
+the hint it took. `det` still holds qb by supply alone, at 0.733 V below 3.15 V and at 0.518 V
+above 3.45 V (the running core's level at slow_cold and fast_hot).
 
 ## Running
 
@@ -53,19 +55,19 @@ You run every crossing and rewrite this page with
 
     make crossings CROSSINGS_OUT=build/crossings
 
-which took 16 minutes on two cores for the run below. It calls `signoff sim
-benches/crossings.toml` once a crossing for the nominal benches (`--samples 0`) and once for det
-(`--samples 10`), each into its own folder under `CROSSINGS_OUT`, and then
+It calls `signoff sim benches/crossings.toml` once a crossing for the nominal benches
+(`--samples 0`) and once for det (`--samples 10`), then once at each of the two crossings for the
+chopped records, each into its own folder under `CROSSINGS_OUT`, and then
 `python3 doc/crossings.py`. A bench that stops, prints no value or leaves a row unmeasured is
 written as failed, never left out.
 
 ## Results
 
-Figures from `make crossings CROSSINGS_OUT=/work/runs/s7/cross2` at revision 4d577df
+Figures from `make crossings CROSSINGS_OUT=build/crossings` at revision 3b9197e
 (tracked files at the run's start). hbt_array, core_res and amp_front are simulated from their
 extracted layout, as `signoff/bgr.toml` lists them, and the other blocks from their schematics. The page was written by
-`python3 doc/crossings.py /work/runs/s7/cross2 --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det`.
-Of the 40 benches and crossings, 4 failed or missed a row.
+`python3 doc/crossings.py build/crossings --corners ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs --benches vbe core_res amp_front slope_tree clkgen psrr loop det --records chop startup_held --record-corners ss_3v6_m40c ff_3v0_105c`.
+Of the 44 benches and crossings, 0 failed or missed a row.
 
 Figures are the benches' own `name = value` lines, as printed (ngspice's padded `meas` lines are
 left out). Two values separated by a slash are the two static phases, and a range is the least
@@ -78,9 +80,11 @@ and greatest over the seeds. A row cell gives the worst value and signoff's verd
 | amp_front | met | met | met | met | met |
 | slope_tree | met | met | met | met | met |
 | clkgen | met | met | met | met | met |
-| psrr | met | failed | failed | met | met |
-| loop | met | failed | failed | met | met |
+| psrr | met | met | met | met | met |
+| loop | met | met | met | met | met |
 | det | met | met | met | met | met |
+| chop | met | met | not run | not run | not run |
+| startup_held | met | met | not run | not run | not run |
 
 ### vbe
 
@@ -137,20 +141,20 @@ and greatest over the seeds. A row cell gives the worst value and signoff's verd
 | Crossing | Runs | phase | vref_op | vdc_mv | psrr_db | psrr_lf_db | psrr_100k_db | psrr (at least 50 dB) | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 68.5232 / 68.5181 | 107.841 / 107.835 | 49.5589 / 49.5585 | 68.518 met | met |
-| ss_3v6_m40c | phase 0 / phase 1 | – / – | – / – | – / – | – / – | – / – | – / – | – not measured | failed (phase 0, phase 1): Error: Transient op failed, timestep too small |
-| ss_3v0_105c | phase 0 / phase 1 | 0 / – | 0.602542 / – | 90.413 / – | 66.1775 / – | 106.06 / – | 49.689 / – | – not measured | failed (phase 1): Error: Transient op failed, timestep too small |
+| ss_3v6_m40c | phase 0 / phase 1 | 0 / 1 | 0.600834 / 0.600834 | 54.4772 / 54.4772 | 64.3662 / 64.3636 | 81.207 / 81.207 | 48.1676 / 48.1673 | 64.364 met | met |
+| ss_3v0_105c | phase 0 / phase 1 | 0 / 1 | 0.602524 / 0.602524 | 90.4172 / 90.4147 | 66.1818 / 66.1979 | 105.121 / 104.354 | 49.6864 / 49.6888 | 66.182 met | met |
 | ss_bcs | phase 0 / phase 1 | 0 / 1 | 0.596877 / 0.596877 | 54.5576 / 54.5576 | 71.922 / 71.9158 | 111.958 / 111.95 | 50.893 / 50.8927 | 71.916 met | met |
-| ff_wcs | phase 0 / phase 1 | 0 / 1 | 0.60243 / 0.60243 | 90.3787 / 90.3787 | 61.0647 / 61.0616 | 78.0877 / 78.0848 | 49.4266 / 49.426 | 61.062 met | met |
+| ff_wcs | phase 0 / phase 1 | 0 / 1 | 0.602456 / 0.602457 | 90.3891 / 90.3894 | 61.2425 / 61.2361 | 82.6687 / 82.5763 | 49.4483 / 49.4477 | 61.236 met | met |
 
 ### loop
 
 | Crossing | Runs | phase | vg_op | vref_op | vdc_mv | pm_deg | ugf_khz | gain_db | phase_margin (at least 45 deg) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ff_3v0_105c | phase 0 / phase 1 | 0 / 1 | 1.7509 / 1.7509 | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 85.1002 / 85.0965 | 107.077 / 107.077 | 100.628 / 100.628 | 85.097 met | met |
-| ss_3v6_m40c | phase 0 / phase 1 | – / – | – / – | – / – | – / – | – / – | – / – | – / – | – not measured | failed (phase 0, phase 1): Error: Transient op failed, timestep too small |
-| ss_3v0_105c | phase 0 / phase 1 | – / 1 | – / 1.66946 | – / 0.602469 | – / 90.3328 | – / 86.1373 | – / 65.2381 | – / 96.312 | – not measured | failed (phase 0): Error: Transient op failed, timestep too small |
+| ss_3v6_m40c | phase 0 / phase 1 | 0 / 1 | 2.20304 / 2.20304 | 0.600834 / 0.600834 | 54.4772 / 54.4772 | 86.4018 / 86.3987 | 93.8387 / 93.8387 | 99.4759 / 99.4759 | 86.399 met | met |
+| ss_3v0_105c | phase 0 / phase 1 | 0 / 1 | 1.66934 / 1.66934 | 0.602584 / 0.602584 | 90.4121 / 90.4132 | 85.6746 / 85.6736 | 71.3972 / 71.3744 | 97.1065 / 97.1038 | 85.674 met | met |
 | ss_bcs | phase 0 / phase 1 | 0 / 1 | 1.57048 / 1.57048 | 0.596877 / 0.596877 | 54.5576 / 54.5576 | 85.3579 / 85.354 | 131.611 / 131.611 | 102.426 / 102.426 | 85.354 met | met |
-| ff_wcs | phase 0 / phase 1 | 0 / 1 | 2.39024 / 2.39024 | 0.60243 / 0.60243 | 90.3787 / 90.3787 | 86.0876 / 86.0849 | 74.353 / 74.3499 | 97.4452 / 97.4448 | 86.085 met | met |
+| ff_wcs | phase 0 / phase 1 | 0 / 1 | 2.39025 / 2.39025 | 0.602456 / 0.602457 | 90.3891 / 90.3894 | 86.0704 / 86.0675 | 74.6874 / 74.6894 | 97.4841 / 97.4843 | 86.067 met | met |
 
 ### det
 
@@ -161,3 +165,17 @@ and greatest over the seeds. A row cell gives the worst value and signoff's verd
 | ss_3v0_105c | 10 seeds | 20.9722 to 22.6735 | 7.47529 to 9.37518 | 7.4753 met | 22.674 met | met |
 | ss_bcs | 10 seeds | 15.1749 to 16.7736 | 5.32508 to 6.97511 | 5.3251 met | 16.774 met | met |
 | ff_wcs | 10 seeds | 22.4758 to 24.0772 | 8.13496 to 9.92988 | 8.135 met | 24.077 met | met |
+
+### chop
+
+| Crossing | Runs | phase0 | vstat0 | vin0 | vdc0 | phase1 | vstat1 | vin1 | vdc1 | lag_mv | ripple_raw_mv | vref | vref_window_v | vos_uv | err_in_uv | chopdc_mv | ripple_mv | idd_ua | vref_typical (at least 0.595, at most 0.605 V) | vref_corners (at least 0.585, at most 0.615 V) | offset (at least -150, at most 150 uV) | ripple (at most 1 mV) | supply_current (at most 110 uA) | input_error (at least -35, at most 35 uV) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v6_m40c | 1 | 0 | 0.600834 | -4.29178E-06 | 54.4772 | 1 | 0.600834 | -4.29177E-06 | 54.4772 | 0.0129162 | 0.00178281 | 0.600875 | 0.600862 | 3.2918 | 9.11471 | 0.0410162 | 0.00065192 | 45.1535 | 0.60088 met | 0.60088 met | 3.2918 met | 0.00065192 met | 45.154 met | 9.1147 met | met |
+| ff_3v0_105c | 1 | 0 | 0.595902 | -6.76033E-07 | 90.5249 | 1 | 0.595902 | -6.76533E-07 | 90.5249 | -0.01254 | 0.00147146 | 0.595832 | 0.595845 | -15.8562 | -15.52 | -0.06984 | 0.000539798 | 64.4089 | 0.59583 met | 0.59583 met | -15.856 met | 0.0005398 met | 64.409 met | -15.52 met | met |
+
+### startup_held
+
+| Crossing | Runs | vstat0 | vdc0 | vstat1 | vdc1 | tsettle_us | tsettle_held_us | vend_v | release_us | startup_clk_held (at most 100 us) | startup_clk_late (at most 100 us) | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_3v6_m40c | tramp 10u / tramp 200u | 0.600834 / 0.600834 | 54.4772 / 54.4772 | 0.600834 / 0.600834 | 54.4772 / 54.4772 | 0 / 0 | 48.5374 / 0 | 0.600874 / 0.600875 | 0.486301 / -109.805 | 48.537 met | 0 met | met |
+| ff_3v0_105c | tramp 10u / tramp 200u | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 0.595902 / 0.595902 | 90.5249 / 90.5249 | 0 / 0 | 30.8774 / 0 | 0.595832 / 0.595832 | -10 / -100.473 | 30.877 met | 0 met | met |

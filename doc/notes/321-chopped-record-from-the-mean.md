@@ -75,3 +75,13 @@ from a copy of 7c27c1e whose fixture has `htemp` and chooses its hint by supply
 apart from run_s. The records of the first table come from
 `SpiceTester.chopped(t, 26, 9, settle, 4e-6)` of each version, on seed 1's header and netlist
 from build/note321/trim_new (output in build/note321/scratch).
+
+**Slow_cold seed 6.** In the fresh-clone CI run of 3b9197e, 17 of the 18 trim seeds met
+dc_agreement_mismatch, and slow_cold seed 6 (level 41, slope 9) read 0.302 mV at 105 °C from
+the mean with the HBTs off (0.328 mV from phase 0 in the CI run of 7c27c1e). The same records
+run for 80 µs from the same start read 0.308 mV at 105 °C and 0.232 mV at −40 °C, against
+0.302 and 0.231 mV from 12 µs, with corrections of 0.0005 and 0.0003 mV. So the short record
+reads the circuit, and the 0.3 mV it leaves is the chopper's residual offset times G plus the
+static mean's curvature bias. The scratch run is `build/seed6/long.py` on that seed's header
+and netlist from the CI run (schematic with the drawn parts extracted). The row stays on
+`signoff/pending` with these three attempts until the clock divider halves the residual.

@@ -9,9 +9,10 @@ upward sweep from −40 °C had stopped at −35 °C (doc/notes/314).
 **Cause.** The fixture picked its hint by supply alone, so ss_3v6_m40c started from fast_hot's
 105 °C solution and ss_3v0_105c from slow_cold's −40 °C one, 145 K away.
 
-**Fix.** `benches/hint.py` now writes `benches/hint.sp` from 84 power-up transients: both
-phases and slope codes 8, 0 and 15 at 14 points, which are each locked corner at its own
-temperature and at 20 and 60 °C, and each crossing at its own point. The fixture includes it.
+**Fix.** `benches/hint.py` now writes `benches/hint.sp` from 40 power-up transients: both
+phases at mid code at 14 points, which are each locked corner at its own temperature and at 20
+and 60 °C, and each crossing at its own point, and slope codes 0 and 15 at the three locked
+corners' own points, where chop_at solves them. The fixture includes it.
 Its `.if` chain takes the nearest point by `vdd`, then by the kit's `rsh_rppd` (260, 234 and
 286 Ω/sq for typ, bcs and wcs, which tells ss_bcs from slow_cold and ff_wcs from fast_hot),
 then by `htemp`. A deck has no parameter for its own `.temp`, so the fixture's control block
@@ -31,5 +32,10 @@ skips Newton there. At ff_wcs Newton also fails, but the transient op alone does
 (singular matrix at `xf.rf2`), while the transient op after Newton does, so ff_wcs keeps
 Newton first. In that check only ss_3v0_105c takes the transient op alone.
 
-**Shown by.** `make crossings` (doc/crossings.md): every bench at every crossing, and the
-chopped records chop and startup_held at ss_3v6_m40c and ff_3v0_105c.
+**Shown by.** `make crossings` at 3b9197e in a fresh clone (doc/crossings.md, drawn parts
+extracted): all 44 benches and crossings met their rows, the chopped records chop and
+startup_held included at ss_3v6_m40c and ff_3v0_105c, and psrr and loop at ss_3v0_105c in both
+phases. That revision's hint still carried the end slope codes at every point, which no
+crossing bench reads. Its fresh-clone `.ci/run` printed each bench's hint at every corner and
+seed, and the trim bench's note names the 20 or 60 °C hint that each static solution started
+from (tt_20c, slow_cold_20c, fast_hot_60c).
