@@ -14,7 +14,7 @@ lost, and low where only a document or a method is wrong. A row that is still op
 key in ``signoff/pending``.
 
 The failing cases quote the reviews' hand estimates and trial runs. Unless a row names
-another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of e3ffa1e
+another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of 6979438
 (CI), in which ``hbt_array``, ``core_res`` and ``amp_front`` are simulated from their
 extracted layout and every other block from its schematic. Three figures separated by
 slashes are tt, slow_cold and fast_hot, in that order. You can run any bench again at one
@@ -45,7 +45,7 @@ corner with ``make BENCH CORNER=slow_cold``.
      - The output chopper sits between the folding nodes and the NMOS cascode sources, and a
        load chopper between the PMOS load drains and their cascode sources (``amp_front``).
        The cascodes outside the choppers are R25.
-     - vos 4.4 / 2.8 / −9.1 µV in chop, and −29.7 to +62.8 µV over ten tt seeds
+     - vos 4.4 / 2.8 / −9.1 µV in chop, and −34.3 to +56.6 µV over ten tt seeds
        (``offset``, ``offset_mismatch`` met).
    * - DR3
      - The non-overlap gaps open the output and load choppers, which carry current, so the
@@ -99,7 +99,7 @@ corner with ``make BENCH CORNER=slow_cold``.
        identical units. ``trim/design.py`` carries the end terms, and ``tests/test_design.py``
        checks them against ngspice.
      - ``slope_tree_codes`` and ``level_tree_codes`` met at tt in slope_tree. The trimmed
-       error over 18 seeds is −0.37 to +0.64 mV at 20 °C and −0.39 to +0.50 mV at 60 °C
+       error over 18 seeds is −0.23 to +0.64 mV at 20 °C and −0.27 to +0.50 mV at 60 °C
        (``accuracy_20c_mismatch``, ``accuracy_60c_mismatch`` met).
    * - DR9
      - Twenty-seven trim runs of two chopped transients each, with the chop and start-up
@@ -170,9 +170,9 @@ corner with ``make BENCH CORNER=slow_cold``.
        left at some seeds is the chopper's residual offset, which scales with the chopping
        frequency (doc/notes/315).
      - chop reads 7.3 / 4.3 / −5.3 µV (``input_error`` met), and the drawn input chopper
-       pumps −0.001 nA at tt (``signoff/core.toml``). Open at the seeds are −26.6 to
-       +72.0 µV over ten tt seeds with 4 outside ±35 µV (``input_error_mismatch``), and 0.08
-       to 0.52 mV over 18 trim seeds with 4 over 0.3 mV (``dc_agreement_mismatch``).
+       pumps −0.001 nA at tt (``signoff/core.toml``). Open at the seeds are −29.2 to
+       +71.9 µV over ten tt seeds with 4 outside ±35 µV (``input_error_mismatch``), and 0.05
+       to 0.302 mV over 18 trim seeds with one over 0.3 mV (``dc_agreement_mismatch``).
    * - R2
      - Mismatch seed 2 with a 45 % clk reads vos +323 µV against ±150 µV, because the phases
        copy clk's duty.
@@ -306,10 +306,13 @@ corner with ``make BENCH CORNER=slow_cold``.
        loop fail there too, because the fixture picks its hint by supply alone
        (doc/notes/318).
      - high
-     - In this revision hints are made at every corner, temperature and supply that a static
-       solution starts from, and each bench prints the hint it started from.
-     - It will be shown by ``make crossings`` and by every whole-circuit bench printing its
-       hint. Open as ``crossings`` until then.
+     - Hints are made at every corner, temperature and supply that a static solution starts
+       from and picked by supply, resistor corner and temperature, and each bench prints the
+       hint it took. At ss_3v0_105c, where Newton fails even from its own hint, the hint
+       sets the transient op alone (doc/notes/322).
+     - ``make crossings`` at 3b9197e: all 44 benches and crossings met, with chop and
+       startup_held at ss_3v6_m40c and ff_3v0_105c (doc/crossings.md). Every whole-circuit
+       run of CI prints the hint of its own corner.
    * - R19
      - Not a fault. Chop with a 2 µs clock period (500 kHz chopping, no divider) on tt seeds
        1 to 4 cut vos at every seed (16.0 to 8.2 µV at seed 1), left the static mean's curvature bias (15 to 21 µV) as it was,
@@ -323,9 +326,12 @@ corner with ``make BENCH CORNER=slow_cold``.
        static mean (row 0.3 mV). The 12 µs record starts from static phase 0, and its lag correction
        takes out 8.1 mV with a 4 to 6 % error.
      - high
-     - In this revision the chopped records start at the mean of the two static phases.
-     - It will be shown by the trim bench, which prints each record's correction, and by
-       doc/notes/321.
+     - The chopped records of trim, chop and chop_at start with their analog nodes at the
+       mean of the two static phases, the clock generator's at phase 0 (doc/notes/321).
+     - The largest correction of a trim record is 0.16 mV over 21 runs (was 7 to 13 mV). At
+       slow_cold seed 1 the record reads 0.203 mV, and 12 µs and 80 µs records agree within
+       0.008 mV. 17 of 18 seeds meet ``dc_agreement_mismatch``, and slow_cold seed 6 reads
+       0.302 mV (0.308 mV from 80 µs), the chopper's residual. Open until the divider.
    * - R21
      - With ``en`` low and clk running, a sampler that sees clk draws 0.1 to 0.4 µA against
        the 20 nA of ``power_down``. Sampling behind the en-gated NAND instead turns ``en``
@@ -350,10 +356,10 @@ corner with ``make BENCH CORNER=slow_cold``.
      - The plan's rule "hint at its own temperature, or continuation" forbids the slow_cold
        trim's working start and prescribes the upward sweep that stopped at −35 °C.
      - medium
-     - In this revision, as in R18, hints are made at 20 and 60 °C at each corner and at
-       each crossing's own point, and sweeps run outward from a hint, warm to cold.
-     - It will be shown by ``make crossings``, by every whole-circuit bench printing its
-       hint, and by trim at every corner and seed.
+     - As in R18, hints are made at 20 and 60 °C at each corner and at each crossing's own
+       point, and the trim tester's sweeps run outward from the 20 or 60 °C hint.
+     - trim at all 21 corners and seeds names the hint each static solution started from
+       (tt_20c, slow_cold_20c, fast_hot_60c), and ``make crossings`` met at every crossing.
    * - R24
      - The CPU budget rested on reltol 1e-3 for start-up and enable, which stopped 7 of 15
        records (doc/notes/316), and left out the duty rows with seeds.
@@ -378,6 +384,8 @@ corner with ``make BENCH CORNER=slow_cold``.
        ``trim/procedure.py`` opened with a summary that cited the plan, and most circuit
        files open with paragraphs on ports and steps.
      - low
-     - In this revision the table is this one file with the current figures, and
-       ``trim/procedure.py`` opens with a title.
-     - This file. The circuit files are read again at the next review.
+     - The table is this one file with the current figures, ``trim/procedure.py`` opens with
+       a title, and the bench targets draw the layout first, so ``make chop`` runs on a
+       fresh clone.
+     - This file, and ``make -n chop`` in a fresh clone. The circuit files' openings are
+       rewritten with the datasheet and the model, still to come.

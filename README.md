@@ -30,10 +30,9 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the fresh-clone `.ci/run` of e3ffa1e (**CI** = `signoff run signoff/bgr.toml`,
+Figures of the fresh-clone `.ci/run` of 6979438 (**CI** = `signoff run signoff/bgr.toml`,
 December 25): SIGNOFF OPEN, every failure on `signoff/pending`. Wall and CPU time, by bench,
-are in [doc/ci-time.md](doc/ci-time.md). The commits after that run change no circuit and no
-bench's behaviour. The three drawn parts of the core
+are in [doc/ci-time.md](doc/ci-time.md). The commits after that run change documents only. The three drawn parts of the core
 (`hbt_array`, `core_res`, `amp_front`) are simulated from their extracted layout in every
 whole-circuit bench, the other blocks from their schematics; signoff labels such figures
 "schematic" because not every cell is drawn. The drawn parts alone are signed off in
@@ -43,12 +42,12 @@ whole-circuit bench, the other blocks from their schematics; signoff labels such
 |---|---|---|---|---|---|
 | vref before trim, chopped (0.595–0.605 tt; 0.585–0.615) | 0.5991 V | 0.6009 V | 0.5959 V | chop | met |
 | residual offset vos (±150 µV) | 4.4 µV | 2.8 µV | −9.1 µV | chop | met |
-| residual offset, 10 seeds at tt (±150 µV) | −29.7 … +62.8 µV | | | chop | met |
+| residual offset, 10 seeds at tt (±150 µV) | −34.3 … +56.6 µV | | | chop | met |
 | ripple, 2 pF, less the filter's settling (1 mV p-p) | 0.0006 mV | 0.0005 mV | 0.0007 mV | chop | met |
-| ripple, 10 seeds at tt (1 mV p-p) | 0.005 … 0.069 mV | | | chop | met |
+| ripple, 10 seeds at tt (1 mV p-p) | 0.001 … 0.069 mV | | | chop | met |
 | supply current, clocks included (110 µA, tt) | 52.5 µA | | | chop | met |
 | chopped − static mean at the input, /4.5 (±35 µV, project) | 7.3 µV | 4.3 µV | −5.3 µV | chop | met |
-| the same, 10 seeds at tt (±35 µV, project) | −26.6 … +72.0 µV (4 outside) | | | chop | pending |
+| the same, 10 seeds at tt (±35 µV, project) | −29.2 … +71.9 µV (4 outside) | | | chop | pending |
 | the same at slope codes 0 / 15 (±35 µV, project) | 14.1 / 11.2 µV | 9.2 / 6.8 µV | 6.3 / −1.7 µV | chop_at | met |
 | residual offset at slope codes 0 / 15 (±150 µV, project) | 11.9 / 6.4 µV | 8.2 / 4.0 µV | 1.2 / −5.9 µV | chop_at | met |
 | phase margin, both phases (45°) | 85.6° | 86.2° | 85.3° | loop | met |
@@ -62,20 +61,26 @@ whole-circuit bench, the other blocks from their schematics; signoff labels such
 | drift after trim, box (30 ppm/°C) | 7.5 | 17.0 | 14.3 | trim | met |
 | drift after trim, 6 seeds a corner (30 ppm/°C) | 8.2 … 17.5 | 7.5 … 17.8 | 9.8 … 20.2 | trim | met |
 | trimmed error at 20 / 60 °C, chopped (±1 mV) | +0.08 / −0.00 mV | +0.44 / −0.02 mV | +0.15 / −0.22 mV | trim | met |
-| the same, 6 seeds a corner, 20 °C | −0.19 … +0.58 mV | −0.37 … +0.61 mV | +0.01 … +0.64 mV | trim | met |
-| the same, 6 seeds a corner, 60 °C | −0.23 … +0.50 mV | −0.39 … +0.38 mV | −0.28 … +0.36 mV | trim | met |
+| the same, 6 seeds a corner, 20 °C | −0.18 … +0.54 mV | −0.23 … +0.60 mV | +0.00 … +0.64 mV | trim | met |
+| the same, 6 seeds a corner, 60 °C | −0.16 … +0.50 mV | −0.16 … +0.36 mV | −0.27 … +0.38 mV | trim | met |
 | chopped − static mean, worse of −40 / 105 °C (0.3 mV) | 0.038 mV | 0.024 mV | 0.056 mV | trim | met |
-| the same, 6 seeds a corner (0.3 mV) | 0.12 … 0.33 mV | 0.16 … 0.52 mV | 0.08 … 0.23 mV | trim | pending |
+| the same, 6 seeds a corner (0.3 mV) | 0.05 … 0.29 mV | 0.07 … 0.30 mV (seed 6: 0.302) | 0.06 … 0.23 mV | trim | pending |
+| filter lag taken out of a chopped record, largest (project, printed) | 0.018 mV | 0.013 mV | 0.018 mV | trim | — |
+| the same, 6 seeds a corner | 0.02 … 0.13 mV | 0.03 … 0.16 mV | 0.02 … 0.09 mV | trim | — |
 | trim codes found and verified | slope 8, level 34 | slope 7, level 40 | slope 8, level 38 | trim | met |
 | the same, 6 seeds a corner | 6 of 6 | 6 of 6 | 6 of 6 | trim | met |
 | model agreement (0.6 mV) | — | — | — | model not built | pending |
 
-The chopped error at the seeds, and the trimmed chopped level's departure from the static mean
-at four of the eighteen trim seeds, are the chopper's residual offset (doc/notes/315); the
-divide-by-two of the clock generator, not yet in, halves it. Every whole-circuit operating
+Every chopped record starts with its analog nodes at the mean of the two static phases, so
+the filter lag that it takes out is a fraction of a millivolt (doc/notes/321). The chopped
+error at the seeds, and the trimmed chopped level's departure from the static mean at slow_cold
+seed 6, are then the chopper's residual offset (doc/notes/315); the divide-by-two of the clock
+generator, not yet in, halves it. Every static solution starts from a hint made at its own
+corner, temperature and supply, and each whole-circuit bench prints the hint it took
+(doc/notes/322). Every whole-circuit operating
 point starts with the 16 dummy HBTs of the array off, where ngspice's Newton otherwise fails
-(doc/notes/317, 319). The blocks' shortest benches at the crossings of the ranges are in
-[doc/crossings.md](doc/crossings.md).
+(doc/notes/317, 319). The blocks' shortest benches at the crossings of the ranges, and the chopped records chop and
+startup_held at two of them, all meet their rows ([doc/crossings.md](doc/crossings.md)).
 `signoff/pending` holds every row not met with its reason.
 
 ## Set-up

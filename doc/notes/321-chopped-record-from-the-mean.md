@@ -85,3 +85,12 @@ reads the circuit, and the 0.3 mV it leaves is the chopper's residual offset tim
 static mean's curvature bias. The scratch run is `build/seed6/long.py` on that seed's header
 and netlist from the CI run (schematic with the drawn parts extracted). The row stays on
 `signoff/pending` with these three attempts until the clock divider halves the residual.
+
+**chop and chop_at.** The chopped record of `benches/chop_run.sp` starts the same way: after
+both static phases it sets the mean of each analog node (the list `meannodes` and the `.ic`
+block by parameter in `benches/hint.sp`) and runs from there, with the clock generator at
+phase 0, and it prints its correction as `lag_mv`. In the fresh-clone CI run of 3b9197e the
+correction was at most 0.074 mV over chop's 13 runs and chop_at's 6 (it was up to several mV
+from phase 0), and the input-referred error over the ten tt seeds read −29.2 to +71.9 µV,
+against −26.6 to +72.0 µV from phase 0 in the CI run of e3ffa1e. The excess at the seeds is
+therefore the residual offset, not the correction (doc/notes/315).
