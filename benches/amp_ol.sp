@@ -1,20 +1,4 @@
 amp_ol: the bgr amplifier alone -- open-loop gain, unity-gain frequency, chopped residual offset
-* The amplifier (amp.sp with amp_front), its bias block and its load, the mirror's gates (the
-* mirror's a, d and out held at their operating voltages by bench sources). Inputs at 0.69 V
-* common mode, each through the source resistance it sees in the circuit, in rppd: inp (the
-* tap of R1) through 25.7 kOhm and a copy of the 4-switch slope path; inn (node A) through
-* 8.9 kOhm (the amplifier adds its own replica tree and rppd behind inn). Clocks from the
-* clock generator (clkgen), clk through 1 kOhm.
-* The operating point is held by a bench servo: inn's source follows vg (inn = vcm +
-* 0.3 (vg - 2.0 V)), which closes a loop of gain ~0.3 A(s), crossover ~140 kHz (settles in
-* ~1 us). For the AC figures the servo's input is vg low-passed at ~0.16 nHz (1 GOhm, 1 F),
-* i.e. open at 1 Hz.
-* Figures:
-*   gain_db   |v(vg) / (v(inp) - v(inn))| at 1 Hz (static phase 0), dB
-*   ugf_khz   frequency where that gain is 1
-*   pm_amp_deg  180 deg + its phase there (the amplifier alone, loaded by the mirror gates)
-*   resid0_uv DR2: the chopped residual input offset at 1 MHz, averaged over 10 whole clock
-*             periods (charge injection and clock feedthrough of the matched amplifier)
 .include ../circuits/amp.sp
 .include ../circuits/amp_front.sp
 .include ../circuits/bias.sp
@@ -45,10 +29,13 @@ xsp2 sp1 vdd sp2 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xsp3 sp2 vdd sp3 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xsp4 sp3 vdd inp 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xcw_inp inp 0 cparasitic c=10f
-* inn source: node A's Thevenin 8.9 kOhm (rppd w=1u l=34u), driven by the servo
+* inn source: node A's Thevenin 8.9 kOhm (rppd w=1u l=34u), driven by the servo; the amplifier
+* adds its own replica tree and rppd behind inn
 xrsn inns inn 0 rppd w=1u l=34u b=0
 xcw_inn inn 0 cparasitic c=15f
-* servo (bench only): ac=1 selects the low-passed vg (AC figures), ac=0 vg itself (transient)
+* hold the operating point with a servo: inn = vcm + 0.3 (vg - 2.0 V)
+* The servo closes a loop of gain ~0.3 A(s), crossover ~140 kHz. servo_lp = 1 feeds it vg through
+* a 0.16 nHz low-pass for the AC figures, so it is open at 1 Hz; servo_lp = 0 feeds vg itself.
 .param servo_lp=1
 rlp vg vglp 1e9
 clp vglp 0 1

@@ -1,12 +1,4 @@
 clkgen: two-phase clock generator at {vdd}, loaded by the chopper switch gates
-* clk 1 MHz 0/vdd through 1 kOhm with 5 ns edges; en high, then low at 7 us (power-down).
-* Loads (estimate until amp_front is final): p1, p2, p1b, p2b each 4 gates of
-* sg13_hv_nmos w=2u l=0.45u + 20 fF; p1m, p2m, p1mb, p2mb each 8 gates of w=4u l=0.45u
-* + 30 fF. Switch channels sit at the amplifier's input common mode (0.7 V).
-* Figures: gap_ns (least p1/p2 gap of both edges, two periods, at vdd/2), overlap_ns
-* (least p1m/p2m make-before-break overlap, and the same for p1mb/p2mb both low),
-* idd_ua (mean supply current over four whole periods), ipd_na (supply current with
-* en low and clk still running), en_ok (1 when en low holds phase 0).
 .include ../circuits/clkgen.sp
 
 vdd vdd 0 {vdd}
@@ -14,12 +6,13 @@ vss vss 0 0
 vcm vcm 0 0.7
 vclks clks 0 pulse(0 {vdd} 250n 5n 5n 495n 1u)
 rclk clks clk 1k
+* drop en at 7 us for the power-down figures
 vens ens 0 pwl(0 {vdd} 7u {vdd} 7.005u 0)
 ren ens en 1k
 
 xdut clk en p1 p1b p2 p2b p1m p1mb p2m p2mb vdd vss clkgen
 
-* chopper switch gates
+* load each phase with chopper switch gates at the input common mode (an estimate)
 .subckt ld4 g cm vss
 xm1 cm g cm vss sg13_hv_nmos w=2u l=0.45u ng=1
 xm2 cm g cm vss sg13_hv_nmos w=2u l=0.45u ng=1

@@ -1,15 +1,6 @@
 core_res: resistor ratios of the drawn core
-* a and d are each fed 8 uA from {vdd} (the core's branch current, 8.06 uA); qb is held at
-* 0 V by vqb, which reads the current down the R1 string; vss = 0.
-*   R2a = V(a) / 8 uA
-*   R2b = V(d) / (8 uA - I(vqb))         (d also feeds the R1 string)
-*   R1(8) = V(t8) / I(vqb) = R(t8 -> qb)  (the string's taps are open: the shunted sections
-*           give their own steps exactly; design 21.66 kOhm at 27 C, trim/design.py)
-* Figures:
-*   r2_r1_mid     (R2a + R2b)/2 / R1(8)   (design 5.977 at 27 C, trim/design.py)
-*   r2_match_pct  (R2a - R2b) / ((R2a + R2b)/2) in percent
-*   r2a_kohm, r2b_kohm, r1_mid_kohm, r_step_ohm (= (V(t7) - V(t9))/2 / I(vqb), section B's step)
 .include ../circuits/core_res.sp
+* feed a and d with the core's branch current; vqb holds qb at 0 V and reads the R1 string
 vdd vdd 0 {vdd}
 ia vdd a dc 8u
 id vdd d dc 8u
@@ -23,6 +14,7 @@ if ir1 < 1n
   echo "core_res bench: no current down the R1 string"
   quit 1
 end
+* take the ratios (design at 27 C: R1(8) 21.66 kOhm, R2/R1(8) 5.977)
 let r2a = v(a) / 8u
 let r2b = v(d) / (8u - ir1)
 let r1mid = v(t8) / ir1

@@ -1,22 +1,10 @@
-* slope_tree: the two trim selectors alone -- every code must take its own tap to the output.
-* slope_sel: taps from core_res (the kit's rppd), its string fed from {vdd} through an rppd
-*   (~8 uA, taps at ~0.64..0.72 V as in the core); for each code 0..15, V(sense) - V(t_code).
-* level_dac: its string fed from {vdd} through an rppd (~4 uA, as the mirror's I_out); for each
-*   code 0..63, V(tap) - V(b_code) (b_k = the string's k-th tap inside level_dac).
-* Codes come from DC sources through 1 kOhm of rppd each (bench stimulus), 0 or {vdd}.
-* Figures:
-*   slope_err_mv  worst |V(sense) - V(t_s)| over the 16 codes (0 when every code is right;
-*                 a swapped or stuck bit shows as >= one step, ~1 mV)
-*   level_err_mv  worst |V(tap) - V(b_L)| over the 64 codes (a swapped bit: >= 0.5 mV)
-*   level_step_mv (V(tap, 63) - V(tap, 0)) / 63
-*   level_mid_ratio  V(tap, 32) / V(out) (design: R_tap(32)/R_out_total = 0.97383)
-*   slope_mid_ratio  (V(t8) - V(qb)) / (V(d) - V(qb)) (design: R1(8)/R_string, 0.7932 at 27 C)
+* slope_tree: both trim selectors alone
 .include ../circuits/core_res.sp
 .include ../circuits/slope_sel.sp
 .include ../circuits/level_dac.sp
 .param b0 = 0 b1 = 0 b2 = 0 b3 = 0 b4 = 0 b5 = 0
 vdd vdd 0 {vdd}
-* slope side: vdd -> 324 kOhm -> d; core_res; qb -> 256 kOhm -> vss (V(qb) ~ 0.64 V)
+* slope side: vdd -> 324 kOhm -> d; core_res; qb -> 256 kOhm -> vss (~8 uA, V(qb) ~ 0.64 V)
 xrfs vdd d 0 rppd w=1u l=1260u b=0
 xr a d qb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 core_res
 xrqb qb 0 0 rppd w=1u l=996u b=0
@@ -24,8 +12,8 @@ xsel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s3 s2 s1 s0 sense vdd
 * level side: vdd -> 672 kOhm -> out (~4 uA)
 xrfl vdd out 0 rppd w=1u l=2615u b=0
 xdac out l5 l4 l3 l2 l1 l0 tap vdd 0 level_dac
-* code sources through 1 kOhm (rppd, 3.8 um): the slope code uses bits b0..b3 and the level
-* code bits b0..b5 (same sources, two runs)
+* code sources through 1 kOhm (rppd, 3.6 um): the slope code takes bits b0..b3 and the level
+* code bits b0..b5
 vc0 c0 0 dc {b0*vdd}
 vc1 c1 0 dc {b1*vdd}
 vc2 c2 0 dc {b2*vdd}
@@ -126,6 +114,9 @@ if nrun <> 64
   echo "slope_tree: only $&nrun operating points ran"
   quit 1
 end
+* print the worst tap errors and the mid ratios
+* A swapped or stuck bit reads at least one step (~1 mV of slope, 0.5 mV of level). By design
+* the level tap's mid ratio is 0.97383 and t8's is 0.7932 at 27 C.
 let slope_err_mv = serr * 1e3
 let level_err_mv = lerr * 1e3
 let level_step_mv = (vtap63 - vtap0) / 63 * 1e3

@@ -148,11 +148,10 @@ def temperature_plan(home, temps, steps=STEPS_K):
 
 
 class SpiceTester:
-    """measure(temp_c, level, slope) on the transistors; sweeps and chopped transients too.
+    """The procedure's measure() on the transistors, with sweeps and chopped records.
 
-    Static figures are kept per code and temperature; a code's temperatures are swept once
-    (trim temperatures only, or -40..105 C once program() has named it the final code), and
-    every later question about it is answered from what was measured."""
+    A code's temperatures are swept once (the trim temperatures, or -40..105 C once program()
+    has named it final), and later questions about it are answered from what was measured."""
 
     def __init__(self, header, netlist, folder, log=None, trim_temps=(20.0, 60.0), sweep_temps=None):
         self.folder = pathlib.Path(folder)
@@ -440,15 +439,12 @@ class SpiceTester:
     # ------------------------------------------------------------------ chopped transients
 
     def chopped(self, temp_c, level, slope, settle=8e-6, window=4e-6, design=None):
-        """The chopped output's settled level, volts; returns (vchop, vmean, vref_mean, lag).
+        """The chopped output's settled level, volts, as (vchop, vmean, vref_mean, lag).
 
-        The record starts from this code's two static solutions at temp_c (mean_start), every
-        node held by .ic, settles for `settle` and averages vref and the tap over `window`, two
-        whole chopping periods. The filter's lag is taken out rather than waited for
-        (doc/notes/106): vref's only DC path is the filter, so with R_th the tap's source
-        resistance the settled level is
-            mean(vref) + (1 + R_th/R_f) * (mean(tap) - mean(vref)),
-        and `lag` is that correction. The start each record ran from is kept in chop_starts."""
+        The record starts from the mean of this code's two static solutions (mean_start), settles
+        for `settle` and averages vref and the tap over `window`, two whole chopping periods. The
+        filter's lag is taken out rather than waited for (filter_settled, doc/notes/106), and
+        `lag` is that correction."""
         if design is None:
             from trim import design
         v0, v1 = self.static_phases(temp_c, level, slope)

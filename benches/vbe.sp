@@ -1,25 +1,11 @@
-* vbe: V_BE(T) of the core's HBTs (hbt_array) at the core's current, -40..105 C (DR1)
-* Q1 (one npn13G2, Nx = 1) and the 8x branch each take 2.7 uA from a bench current source
-* (the bench's stimulus, not part of the IP). One more unit at 2.97 uA (+10 %) gives
-* dV_BE/dln(I), so the slope at a PTAT current (as in the closed core) follows too.
-* A fourth unit is fed from {vdd} through an rppd, as a check of a resistor-fed diode.
-* Figures (at 27 C):
-*   vbe27_mv          V_BE of Q1 at 2.7 uA
-*   dvbe_dt_uv        dV_BE/dT of Q1 at constant 2.7 uA (uV/K, negative)
-*   dvbe_dt_ptat_uv   dV_BE/dT of Q1 when its current is PTAT (as in the core)
-*   dvbe27_mv         DeltaV_BE = V_BE(Q1) - V_BE(8x), equal currents
-*   ddvbe_dt_uv       d(DeltaV_BE)/dT (uV/K)
-*   r2_r1_zero        R2/R1 for zero first-order slope of V_BE1/R2 + DeltaV_BE/R1, constant current
-*   r2_r1_zero_ptat   the same with PTAT diode currents (the core's case)
-*   vbe_m40_mv, vbe_105_mv   V_BE of Q1 at the ends of the range
-*   vbg_mv            extrapolated bandgap voltage V_BE1 + (R2/R1) DeltaV_BE at 27 C (PTAT case)
+* vbe: V_BE(T) of the core's HBTs (DR1)
 .include ../circuits/hbt_array.sp
 vdd vdd 0 {vdd}
-* the array under test: Q1 at qa, 8x at qb
+* the array under test: Q1 at qa, 8x at qb, each at the core's 2.7 uA
 xq qa qb 0 hbt_array
 iq1 0 qa dc 2.7u
 iq2 0 qb dc 2.7u
-* one more unit at +10 % current, for dV_BE/dln(I)
+* one more unit at +10 % current, for dV_BE/dln(I) and so the slope at a PTAT current
 xqp qp qp 0 0 npn13G2 Nx=1 selft=0
 iqp 0 qp dc 2.97u
 * resistor-fed unit: {vdd} through 1 MOhm of rppd (w=1u, l=3.85 mm as one body)
@@ -61,6 +47,7 @@ let dvbe_dt_uv = s1 * 1e6
 let dvbe_dt_ptat_uv = s1p * 1e6
 let dvbe27_mv = dvbe27 * 1e3
 let ddvbe_dt_uv = s2 * 1e6
+* R2/R1 for zero first-order slope of V_BE1/R2 + DeltaV_BE/R1, at constant and at PTAT current
 let r2_r1_zero = -s1 / s2
 let r2_r1_zero_ptat = -s1p / s2
 let vbg_mv = (vbe27 + r2_r1_zero_ptat * dvbe27) * 1e3

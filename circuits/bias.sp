@@ -1,20 +1,11 @@
-* bias: tail and sink bias, cascode gate voltages for amp and mirror (bgr).
-* Self-biased beta multiplier (constant gm): two branches of ~1 uA, mirrored into three
-* branches of ~1 uA that make the cascode gates. PMOS gates (pbias, pcas, vcp) are
-* vdd-referenced (diodes from vdd), so they move with vdd and the PMOS currents do not.
-* Start-up: a weak always-on PMOS (xsu1) holds node st high while the multiplier is dead
-* (nbias at 0 V, xsu2 off); st turns on xsu3, which draws current from the PMOS diode
-* (pbias) into the NMOS diode (nbias). Once ~1 uA flows, xsu2 (a 2 uA-capable copy of the
-* sink) pulls st low and xsu3 turns off. en low: pbias, pcas, vcp to vdd; nbias, ncas, st to
-* vss; no current anywhere (the inverter's input is static).
-* Current (tt): 2 + 3 branches of ~1 uA plus the start-up pull-up, about 5.5 uA.
+* bias: beta-multiplier bias and cascode gates
 .subckt bias en pbias pcas vcp nbias ncas vdd vss
 
 * ---- en inverter (static: no current)
 xinp enb en vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1
 xinn enb en vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 
-* ---- beta multiplier; reference current I0 = n*Vt*ln(K)/Rb-like, ~1 uA at tt
+* ---- beta multiplier, I0 ~ 1 uA at tt
 * PMOS mirror w=2u l=4u: the amplifier's tail (20u/4u) copies it x10; long l for r_o
 xp1 nbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xp2 pbias pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
@@ -25,16 +16,16 @@ xn2a pbias nbias nr vss sg13_hv_nmos w=2u l=4u ng=1
 xn2b pbias nbias nr vss sg13_hv_nmos w=2u l=4u ng=1
 xn2c pbias nbias nr vss sg13_hv_nmos w=2u l=4u ng=1
 xn2d pbias nbias nr vss sg13_hv_nmos w=2u l=4u ng=1
-* Rb: rppd w=1u l=300u, ~78 kOhm: sets I0 ~ 1 uA with K = 4
+* Rb: rppd w=1u l=400u, ~103 kOhm: I0 = 0.98 uA with K = 4 (doc/notes/203)
 xrb nr vss vss rppd w=1u l=400u b=0
 
-* ---- ncas: NMOS diode at 1 uA, w=1u l=6u (Vgs ~ Vth + 0.35 V): the folding nodes and the
-* output sink's drain sit one cascode Vgs below, above the sinks' saturation voltage
+* ---- ncas: NMOS diode at 1 uA, w=1u l=24u: the folding nodes (0.50 V) and the output sink's
+* drain sit one cascode Vgs below, above the sinks' saturation voltage
 xp3 ncas pbias vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xnc ncas ncas vss vss sg13_hv_nmos w=1u l=24u ng=1
 
-* ---- pcas: PMOS diode from vdd at 1 uA, w=1u l=6u (Vsg ~ Vth + 0.4 V): the load drains sit
-* one cascode Vsg above it, below vdd by more than the loads' saturation voltage
+* ---- pcas: PMOS diode from vdd at 1 uA, w=1u l=12u: the load drains sit one cascode Vsg above
+* it, below vdd by more than the loads' saturation voltage (Vsd 0.56 V)
 xnp pcas nbias vss vss sg13_hv_nmos w=2u l=4u ng=1
 xpc pcas pcas vdd vdd sg13_hv_pmos w=1u l=12u ng=1
 
@@ -46,6 +37,8 @@ xpv1 v1 v1 vdd vdd sg13_hv_pmos w=2u l=4u ng=1
 xpv2 vcp vcp v1 v1 sg13_hv_pmos w=2u l=4u ng=1
 
 * ---- start-up
+* st stays high while the multiplier is dead, so xsu3 drives current from pbias into nbias
+* until xsu2 pulls st low.
 * weak pull-up w=0.5u l=40u: ~0.5 uA, well below what xsu2 sinks once the bias runs
 xsu1 st enb vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1
 * xsu2 w=4u l=4u: 2 x the NMOS diode, ~2 uA capable at the running bias

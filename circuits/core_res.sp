@@ -1,30 +1,11 @@
-* core_res: the Banba core's resistors -- R2a (a -> vss), R2b (d -> vss) and the R1 string
-* from d through the 16 slope taps t0..t15 to qb (the 8x HBT).  Ports: a d qb t0..t15 vss.
-*
-* Every resistor is rppd of ONE width, w = 1 um, so each figure of the core is a ratio
-* (the sheet resistance's corner and TC cancel). trim/design.py mirrors the lengths and counts
-* below (keep them equal). rppd ends are 35 Ohm*um / w each with TC -950 ppm/K against the
-* body's +170, so no short stubs: a unit is 5.4 um (ends 5 % of it) and every step smaller than
-* a unit is a ratio of identical units -- a tapped string of N units shunted by n units gives
-* equal steps of R_u*n/(n+N), exact whatever the ends, the corner or the temperature.
-*
-* Sizing (benches/vbe.sp at tt: V_BE1 = 691.7 mV at 2.7 uA, dV_BE/dT = -1.227 mV/K with a PTAT
-* current, dDeltaV_BE/dT = +0.193 mV/K):
-*   R2 = 129.5 kOhm: zero slope needs I_Q1*R2 = -dV_BE/dT * DeltaV_BE/(dDeltaV_BE/dT) = 0.352 V,
-*        so I_Q1 = 2.72 uA,
-*        and V_BE1/R2 = 5.34 uA: 8.06 uA a branch.
-*   R1(8) = R(t8 -> qb) = 21.66 kOhm, R(d -> t8) = 5.65 kOhm: R2b at d draws I_Q2*R(d->t)/R2
-*        more, so I_Q1 = I_Q2*(1 + R(d->t)/R2) (x = 4.4 %) and DeltaV_BE = V_T ln(8(1+x));
-*        R2/R1(8) = 5.98, i.e. R2/R1_eff = 6.24 with x: zero slope at mid code.
-*   Slope taps: sections t0..t5 (5 units shunted by 3: steps R_u*3/8 = 547 Ohm) and t5..t15
-*        (10 units shunted by 5: steps R_u/3 = 486 Ohm). A model of the core calibrated to the
-*        vbe bench (trim/design.py resistors, the kit's TNF included) gives 33-40 ppm/C a code,
-*        -272..+262 ppm/C over codes 0..15 and zero slope at code 8; the closed loop shows the
-*        real figures. R(t_s -> qb) decreases as s grows: higher code = more PTAT.
-* Node order of the drawn string: d - R_top - t0 - [A] - t5 - [B] - t15 - R_bot - qb.
+* core_res: resistors of the Banba core
 .subckt core_res a d qb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vss
-* R2a: a -> vss, 4 long bodies of 125.7 um (32.4 kOhm each; ends 0.2 %), 129.5 kOhm in all:
-* sets the CTAT current V_BE1/R2 = 5.3 uA; 4 bodies so that R2a and R2b interdigitate
+* Every resistor is rppd of one width (w = 1 um), so each figure of the core is a ratio. Keep the
+* lengths and counts equal to those of trim/design.py.
+* R2a: a -> vss, 4 long bodies of 125.7 um (32.4 kOhm each; ends 0.2 %), 129.5 kOhm in all,
+* 4 bodies so that R2a and R2b interdigitate
+* Zero slope needs I_Q1 R2 = 0.352 V (benches/vbe.sp at tt: dV_BE/dT -1.227 mV/K at a PTAT
+* current, dDeltaV_BE/dT +0.193 mV/K), so I_Q1 = 2.72 uA, V_BE1/R2 = 5.34 uA, 8.06 uA a branch.
 xr2a1 a   ra1 vss rppd w=1u l=125.7u b=0
 xr2a2 ra1 ra2 vss rppd w=1u l=125.7u b=0
 xr2a3 ra2 ra3 vss rppd w=1u l=125.7u b=0
@@ -38,6 +19,9 @@ xr2b4 rb3 vss vss rppd w=1u l=125.7u b=0
 xrtop d t0 vss rppd w=1u l=5.4u b=0
 * section A, t0..t5: 5 units tapped, shunted by 3 units -> R_u*3/8 = 547 Ohm a code (unit 5.4 um,
 * 1457 Ohm, ends 5 %: the level DAC's unit too)
+* rppd ends (35 Ohm*um/w each, TC -950 ppm/K against the body's +170) make short pieces inexact.
+* A step below one unit is therefore a shunted string of identical units, exact at every corner
+* and temperature.
 xra1 t0 t1 vss rppd w=1u l=5.4u b=0
 xra2 t1 t2 vss rppd w=1u l=5.4u b=0
 xra3 t2 t3 vss rppd w=1u l=5.4u b=0
@@ -47,7 +31,8 @@ xsa1 t0 sa1 vss rppd w=1u l=5.4u b=0
 xsa2 sa1 sa2 vss rppd w=1u l=5.4u b=0
 xsa3 sa2 t5 vss rppd w=1u l=5.4u b=0
 * section B, t5..t15: 10 units tapped, shunted by 5 units -> R_u/3 = 486 Ohm a code (finer where
-* R1 is small, so that the steps in ppm/C stay 33-40)
+* R1 is small, so that the steps stay 33-40 ppm/C and span -272..+262 ppm/C by the core model of
+* trim/design.py; a higher code is more PTAT)
 xrb1 t5 t6 vss rppd w=1u l=5.4u b=0
 xrb2 t6 t7 vss rppd w=1u l=5.4u b=0
 xrb3 t7 t8 vss rppd w=1u l=5.4u b=0
@@ -65,5 +50,7 @@ xsb4 sb3 sb4 vss rppd w=1u l=5.4u b=0
 xsb5 sb4 t15 vss rppd w=1u l=5.4u b=0
 * R_bot: t15 -> qb, one body of 70.8 um (18.26 kOhm): the bulk of R1, sized for zero slope
 * at mid code (R1(8) = R_bot + 7 steps = 21.66 kOhm)
+* R2b at d draws I_Q2 R(d -> t8)/R2 more (R(d -> t8) = 5.65 kOhm), so I_Q1 = 1.044 I_Q2 and
+* DeltaV_BE = V_T ln(8 x 1.044). Zero slope then takes R2/R1(8) = 5.98 (6.24 with the 4.4 %).
 xrbot t15 qb vss rppd w=1u l=70.8u b=0
 .ends core_res

@@ -1,24 +1,17 @@
-* level_dac: level trim -- the output resistor, R_base plus a 64-step string, and the tree that
-* takes tap L (0..63, mid 32) to the output filter.  Ports: out (top of the string, fed by the
-* mirror's I_out ~ 4 uA), lvl5..lvl0 (code, CMOS 0/vdd, static), tap (to out_filter), vdd, vss.
-*   V(tap) = I_out * (R_base + L * R_step),  R_step = R_u * 6/70 = 124.9 Ohm (0.50 mV at 4.0 uA)
-* R_tap(32)/(2 R2) = 148.75k/258.9k = 0.5745, so vref = 0.5745 x 1.044 V = 0.600 V at mid codes.
-* V(out) = I_out * 152.7 kOhm ~ 0.61 V: far below the ~1.0 V the mirror's headroom allows at 3.0 V.
-* Every resistor is rppd w = 1 um, the core's one width, so R_tap/R2 is a ratio; the lengths and
-* counts here are mirrored by trim/design.py (keep them equal).
-* The step is smaller than any sensible unit (125 Ohm of w = 1 um rppd would be 0.2 um long,
-* mostly its ends), so it is a ratio of identical units: a string of 64 units (5.4 um, 1457 Ohm)
-* shunted by 6 of the same units carries 6/70 of I_out, and its taps step by R_u*6/70 exactly,
-* ends, corner and temperature included.
+* level_dac: level trim string and tap tree
 .subckt level_dac out lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 tap vdd vss
+* Every resistor is rppd w = 1 um, the core's one width, so R_tap/R2 is a ratio. Keep the
+* lengths and counts equal to those of trim/design.py.
 * R_base: b0 -> vss, 4 long bodies as in R2 (125.7 um, matched to the core's R2 bodies) and one
 * of 59.25 um: 144.75 kOhm, which puts mid code 32 at 0.600 V
+* R_tap(32)/(2 R2) = 148.75k/258.9k = 0.5745, so vref = 0.5745 x 1.044 V = 0.600 V at mid codes.
 xrb1 b0  rb1 vss rppd w=1u l=125.7u b=0
 xrb2 rb1 rb2 vss rppd w=1u l=125.7u b=0
 xrb3 rb2 rb3 vss rppd w=1u l=125.7u b=0
 xrb4 rb3 rb4 vss rppd w=1u l=125.7u b=0
 xrb5 rb4 vss vss rppd w=1u l=59.25u b=0
 * the 64-unit string b0..b64 (b64 = out): unit 5.4 um, the core's tap unit (ends 5 % of it)
+* V(out) = I_out x 152.7 kOhm ~ 0.61 V, far below the ~1.0 V that the mirror allows at 3.0 V.
 xru0 b0 b1 vss rppd w=1u l=5.4u b=0
 xru1 b1 b2 vss rppd w=1u l=5.4u b=0
 xru2 b2 b3 vss rppd w=1u l=5.4u b=0
@@ -84,6 +77,8 @@ xru61 b61 b62 vss rppd w=1u l=5.4u b=0
 xru62 b62 b63 vss rppd w=1u l=5.4u b=0
 xru63 b63 out vss rppd w=1u l=5.4u b=0
 * the shunt: 6 units in series across the string (out -> b0): the string keeps 6/70 of I_out
+* A 124.9 Ohm step would be a 0.2 um piece, mostly ends, so the taps step by R_u*6/70 of
+* identical units instead: 0.50 mV at 4.0 uA at every corner and temperature.
 xrh1 out h1 vss rppd w=1u l=5.4u b=0
 xrh2 h1 h2 vss rppd w=1u l=5.4u b=0
 xrh3 h2 h3 vss rppd w=1u l=5.4u b=0
@@ -104,7 +99,9 @@ xinv4n lvl4b lvl4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinv4p lvl4b lvl4 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xinv5n lvl5b lvl5 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinv5p lvl5b lvl5 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
-* tree level 0: bit lvl0 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 0: bit lvl0 takes the odd (high) or even input of each pair
+* pass gates w=1u l=0.45u as in slope_sel: ~3 kOhm on at 0.6 V, and ~0.34 um^2 junctions leak
+* only fA-pA at fast_hot
 xm0_0 n1_0 lvl0b b0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_1 n1_0 lvl0 b1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_2 n1_1 lvl0b b2 vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -169,7 +166,7 @@ xm0_60 n1_30 lvl0b b60 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_61 n1_30 lvl0 b61 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_62 n1_31 lvl0b b62 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_63 n1_31 lvl0 b63 vss sg13_hv_nmos w=1u l=0.45u ng=1
-* tree level 1: bit lvl1 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 1: bit lvl1, pass gates as level 0
 xm1_0 n2_0 lvl1b n1_0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_1 n2_0 lvl1 n1_1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_2 n2_1 lvl1b n1_2 vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -202,7 +199,7 @@ xm1_28 n2_14 lvl1b n1_28 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_29 n2_14 lvl1 n1_29 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_30 n2_15 lvl1b n1_30 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_31 n2_15 lvl1 n1_31 vss sg13_hv_nmos w=1u l=0.45u ng=1
-* tree level 2: bit lvl2 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 2: bit lvl2, pass gates as level 0
 xm2_0 n3_0 lvl2b n2_0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_1 n3_0 lvl2 n2_1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_2 n3_1 lvl2b n2_2 vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -219,7 +216,7 @@ xm2_12 n3_6 lvl2b n2_12 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_13 n3_6 lvl2 n2_13 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_14 n3_7 lvl2b n2_14 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_15 n3_7 lvl2 n2_15 vss sg13_hv_nmos w=1u l=0.45u ng=1
-* tree level 3: bit lvl3 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 3: bit lvl3, pass gates as level 0
 xm3_0 n4_0 lvl3b n3_0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm3_1 n4_0 lvl3 n3_1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm3_2 n4_1 lvl3b n3_2 vss sg13_hv_nmos w=1u l=0.45u ng=1
@@ -228,12 +225,12 @@ xm3_4 n4_2 lvl3b n3_4 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm3_5 n4_2 lvl3 n3_5 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm3_6 n4_3 lvl3b n3_6 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm3_7 n4_3 lvl3 n3_7 vss sg13_hv_nmos w=1u l=0.45u ng=1
-* tree level 4: bit lvl4 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 4: bit lvl4, pass gates as level 0
 xm4_0 n5_0 lvl4b n4_0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm4_1 n5_0 lvl4 n4_1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm4_2 n5_1 lvl4b n4_2 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm4_3 n5_1 lvl4 n4_3 vss sg13_hv_nmos w=1u l=0.45u ng=1
-* tree level 5: bit lvl5 picks the odd (high) or even input of each pair; pass gate w=1u l=0.45u as in slope_sel (~3 kOhm on at 0.6 V, ~0.34 um^2 junctions: leakage fA-pA at fast_hot)
+* tree level 5: bit lvl5, pass gates as level 0
 xm5_0 tap lvl5b n5_0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm5_1 tap lvl5 n5_1 vss sg13_hv_nmos w=1u l=0.45u ng=1
 .ends level_dac

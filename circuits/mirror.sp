@@ -1,16 +1,12 @@
-* mirror: cascoded PMOS current mirror of bgr. Gate vg from the amplifier; cascode gate vcp
-* (vdd-referenced, from bias). Five identical units, each its own instances (no m: every
-* matched device draws its own mismatch): A branch 2 units, B branch 2 units, output branch
-* 1 unit. I_A = I_B ~ 8 uA, I_out = I_A/2 ~ 4 uA at tt.
-* Each unit: rppd source degeneration (50 kOhm, 0.2 V at 4 uA) -> mirror PMOS -> cascode PMOS.
-* The degeneration cuts the mirror's transconductance to ~1/(R + 1/gm) (lets Cc stay <= 20 pF,
-* DR10), makes the unit currents ratios of resistors as much as of thresholds (matching)
-* and lowers the current's sensitivity to vg (supply rejection).
-* The degeneration resistors are drawn over an n-well tied to vdd (their bulk terminal).
-* en low: vg pulled to vdd here as well as in the amplifier; vcp is at vdd from bias: off.
+* mirror: cascoded PMOS current mirror
 .subckt mirror vg vcp a d out en vdd
 
+* five identical units, each its own instances (no m), so every matched device draws its own
+* mismatch: I_A = I_B ~ 8 uA, I_out = I_A/2 ~ 4 uA at tt
 * unit: rppd w=1u l=192u = 50 kOhm (260 Ohm/sq + 2 x 35 Ohm ends), 0.2 V at 4 uA
+* The degeneration lowers the mirror's transconductance (Cc stays <= 20 pF, DR10), makes the
+* unit currents ratios of resistors as much as of thresholds, and lowers their sensitivity to
+* vg. Its bulk terminal is an n-well on vdd under the resistor.
 * mirror PMOS w=8u l=4u: Vsg ~ 1.05 V at 4 uA, W*L = 32 um^2 (sigma Vth ~ 0.8 mV), long l for r_o
 * cascode PMOS w=8u l=1u: gate vcp, keeps the mirror drain fixed while a, d, out move
 * -- A branch (node a), units 1 and 2

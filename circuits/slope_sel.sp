@@ -1,14 +1,4 @@
-* slope_sel: slope trim selector -- tap t<code> of the R1 string to the amplifier's sense input.
-* Ports: t0..t15 (R1 taps, ~0.64-0.71 V), slp3..slp0 (code, CMOS 0/vdd, static), sense, vdd, vss.
-* A 4-level binary tree of sg13_hv_nmos pass gates: level k is steered by bit slp<k>, so every
-* path is 4 switches in series (the amplifier's always-on replica in its A input matches it).
-* The tree carries no DC (the amplifier's input is a gate), so its on-resistance (~4 x 3 kOhm)
-* never enters R1; it only adds source resistance that the replica mirrors.
-* Pass gates: w=1u l=0.45u, the agreed size: at Vgs ~ 2.3 V (gate at vdd = 3.0 V, taps
-* ~0.7 V) an HV NMOS of this size is ~3 kOhm, and its drain/source junctions (~0.34 um^2)
-* keep leakage at fast_hot at the fA-pA level. Off gates sit at vss, Vgs ~ -0.7 V: deep off.
-* Bit inverters inside (HV CMOS from vdd): each bit drives one side of a level, its
-* complement the other.
+* slope_sel: slope trim tap selector
 .subckt slope_sel t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 slp3 slp2 slp1 slp0 sense vdd vss
 * code inverters: static, drive only pass-gate gates (<= 16 x ~1.5 fF): minimum-length-class HV
 * devices, PMOS twice as wide to roughly balance the edges; no DC current once settled
@@ -20,6 +10,10 @@ xinv2n slp2b slp2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinv2p slp2b slp2 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
 xinv3n slp3b slp3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xinv3p slp3b slp3 vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1
+* The tree carries no DC, since sense drives a gate, so its ~12 kOhm never enters R1. The
+* amplifier's A input holds a replica of its four series switches.
+* pass gates w=1u l=0.45u: ~3 kOhm at Vgs ~ 2.3 V, and ~0.34 um^2 junctions leak only fA-pA at
+* fast_hot
 * level 0: bit slp0 picks the odd (slp0 high) or even input of each pair; pass gate w=1u l=0.45u (agreed size)
 xm0_0 s1_0 slp0b t0 vss sg13_hv_nmos w=1u l=0.45u ng=1
 xm0_1 s1_0 slp0 t1 vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -1,11 +1,4 @@
-"""CPU time by bench of a sign-off run.
-
-Each run of a bench is one single-thread ngspice (or the trim tester with its one ngspice), so
-its CPU time is taken as its wall time: from its deck or command being written (run.sp,
-command.log.cmd) to its log's last write (run.log, command.log). Prints a markdown table.
-
-    python3 doc/cpu_by_bench.py build/signoff/bgr
-"""
+"""CPU time by bench of a sign-off run."""
 
 import pathlib
 import sys
@@ -15,7 +8,10 @@ ENDS = ("run.log", "command.log")
 
 
 def run_seconds(folder):
-    """Seconds from a run's first file to its log's last write; ValueError if either is missing."""
+    """Seconds from a run's first file to its log's last write; ValueError if either is missing.
+
+    Every run is one single-thread ngspice (the trim tester runs one too), so its wall time is
+    its CPU time."""
     folder = pathlib.Path(folder)
     start = next((folder / name for name in STARTS if (folder / name).is_file()), None)
     end = next((folder / name for name in ENDS if (folder / name).is_file()), None)

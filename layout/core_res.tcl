@@ -1,26 +1,4 @@
 # core_res layout
-#
-# Build, from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core_res.tcl
-# writes build/layout/core_res.gds, then layout/core_res_extblock.py adds EXTBlock (111/0), which
-# Magic leaves out of rppd (without it the kit's deck and Magic itself do not see the resistors).
-#
-# Every resistor is a straight rppd bar of w = 1 um, painted here with the geometry of the kit's
-# Magic generator (0.43 um poly heads, a row of square contacts 0.2 um from the body: no bar
-# contact, CntB.h1). Twelve columns at one pitch, all starting at the same top edge:
-#
-#   col  0    1    2    3    4    5        6        7    8    9    10   11
-#        D    A1   B1   B2   A2   R1 "a"   R1 "b"   A3   B3   B4   A4   D
-#
-#   A1..A4 = R2a (a -> vss), B1..B4 = R2b (d -> vss): 125.7 um each, ABBA-RR-ABBA about the middle,
-#   so R2a, R2b and R1 share one centroid. D: full-length dummies, both ends on vss.
-#   col 6 ("b"): R_top, then the 15 tapped units of sections A and B, top to bottom: its nodes are
-#           d, t0, t1 .. t15 in order; below them two dummies shorted onto t15.
-#   col 5 ("a"): the 3 + 5 shunt units, then R_bot (70.8 um) down to qb; its nodes t0, t5 and t15
-#           join col 6 through Metal1 jogs in the gap between the two columns.
-# Taps t0..t15 leave on Metal2 at the right edge, top to bottom. a and d leave on Metal2 at the
-# top, qb at the bottom. R2 links: Metal1 / Metal2 at the bottom heads, Metal2 stubs up to Metal3
-# tracks at the top. A p+ substrate ring (vss) goes round the array.
 
 file mkdir build/layout
 units microns
@@ -62,6 +40,8 @@ proc wire {layer x1 y1 x2 y2 {w 0.3}} {
 proc col {c} { global P; return [expr {$c * $P}] }
 
 # one rppd bar: body from ybot to ybot+l, centred on x; returns the head centres {top bottom}
+# Heads and contacts follow the kit's Magic generator: a row of square contacts 0.2 um from the
+# body and no bar contact (CntB.h1).
 proc res {x ybot l} {
     global W HD
     set hw [expr {$W / 2.0}]
@@ -96,6 +76,8 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- R2a, R2b and the side dummies
+# Twelve columns at one pitch: D A1 B1 B2 A2 R1a R1b A3 B3 B4 A4 D, with A = R2a and B = R2b.
+# The ABBA-RR-ABBA order gives R2a, R2b and R1 one centroid, and D are full-length dummies on vss.
 set ht [expr {$YT - 0.15}]   ;# top head centre of every full-height column
 set hb 0.15                  ;# bottom head centre of R2 and dummies
 foreach c {0 1 2 3 4 7 8 9 10 11} {
@@ -115,6 +97,7 @@ proc strap {x k} {
     rect m1 [expr {$x - 0.48}] [expr {$top - 0.28 - 0.2}] [expr {$x + 0.48}] [expr {$top + 0.98}]
 }
 # col 6: R_top (slot 0), ra1..ra5 (1..5), rb1..rb10 (6..15); node k is t_k
+# col 5 holds the shunts and R_bot, and its nodes t0, t5 and t15 join col 6 by Metal1 jogs.
 for {set k 0} {$k < 16} {incr k} {
     res $xb [slot_bot $k] $LU
     strap $xb $k
@@ -210,6 +193,8 @@ pin qb  metal2 [expr {$xa - 0.15}] $YB [expr {$xa + 0.15}] [expr {$YB + 0.6}]
 pin vss metal1 $XL $YB [expr {$XL + $RW}] [expr {$YB + 3.0}]
 
 # ---------------------------------------------------------------- write
+# Magic leaves EXTBlock (111/0) out of rppd, and without it neither the kit's deck nor Magic
+# itself sees the resistors, so core_res_extblock.py adds it to the GDS.
 select top cell
 puts "core_res: [f [expr {$XR - $XL}]] x [f [expr {$YE - $YB}]] um"
 gds write build/layout/core_res.gds

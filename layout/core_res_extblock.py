@@ -1,10 +1,4 @@
-"""Adds EXTBlock (111/0) to the rppd resistors of a GDS that Magic wrote (layout/core_res.tcl).
-
-Magic's IHP output leaves EXTBlock out of rppd; the kit's deck (Rppd.d: 0.18 um round the poly)
-and Magic's own GDS reader (pres = PolyRes and EXTBlock and SalBlock and pSD) both need it.
-EXTBlock is drawn where the kit's PCell draws it: over each resistor's own pSD, which Magic
-writes as the resistor's poly (body and heads) grown by 0.18 um. Usage: python3 THIS FILE.gds
-"""
+"""EXTBlock on the rppd resistors of core_res."""
 import sys
 
 import klayout.db as db
@@ -13,6 +7,10 @@ gds = sys.argv[1]
 layout = db.Layout()
 layout.read(gds)
 top = layout.top_cell()
+
+# draw EXTBlock over each resistor's own pSD, as the kit's PCell does
+# Magic leaves it out of rppd, while the kit's deck (Rppd.d) and Magic's own GDS reader (pres)
+# both need it. Magic writes the pSD as the resistor's poly grown by 0.18 um.
 psd = db.Region(top.begin_shapes_rec(layout.layer(14, 0))).merged()
 body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
 ext = psd.interacting(body)

@@ -1,30 +1,6 @@
 # hbt_array layout
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/hbt_array.tcl < /dev/null
-# It writes build/layout/hbt_array.gds.
-#
-# 5 x 5 grid of the kit's npn13G2 cell (sg13g2_pr.gds, read with 'gds readonly true' so that
-# its layers are kept as the kit drew them), every unit upright and the same way round:
-#   D D D D D        Q1 (A) at the centre, the eight Q2 units (B) round it (3 x 3 common
-#   D B B B D        centroid), a ring of 16 dummies (D) outside.
-#   D B A B D
-#   D B B B D
-#   D D D D D
-# Neighbouring units share their substrate rings (pitch = cell ring less one ring width).
-#
-# Wiring, the same for every unit (only the via to its net's track differs):
-#   Metal1  collector and base bars joined by a strap on each side (diode connection);
-#           the shared rings carry contacts and Metal1 as one substrate grid (vss), whose
-#           outer edge is the substrate tie round the array.
-#   Metal2  a strip down each column through the emitters, tied by Via1 to the substrate
-#           grid above and below every unit (emitters at vss); a bar over each side strap;
-#           a spine on each side of the array for vss (over the outer ring) and for qb.
-#   Metal3  tracks over the rows (qa 0.6 um above the units' centre, qb on it, vss 0.6 um
-#           below), out past the array on both sides (qa's one track is its port; qb's
-#           and vss's meet their spines); each unit drops one Via2 from each side bar to
-#           the track of its net, the same place in every unit of a net.
 
+# read the kit's npn13G2 cell, readonly so that its layers stay as the kit drew them
 set pdk $::env(PDK_ROOT)/ihp-sg13g2
 gds readonly true
 gds read $pdk/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -47,6 +23,7 @@ set plan {
 array set track {A 0.6 B 0.0 D -0.6}
 
 # the kit's npn13G2: ring of Activ from x -3.15..3.15, y -3.13..3.58, 0.5 wide
+# Neighbouring units share their substrate rings (pitch = cell ring less one ring width).
 set px 5.8
 set py 6.21
 set n 5
@@ -55,6 +32,7 @@ proc ux {c} { global px half; return [expr {($c - $half) * $px}] }
 proc uy {r} { global py half; return [expr {($r - $half) * $py}] }
 
 # ---------------------------------------------------------------- the units
+# Every unit is upright and the same way round, and only the Via2 to its net's track differs.
 for {set r 0} {$r < $n} {incr r} {
     set net_row [lindex $plan [expr {$n - 1 - $r}]]
     for {set c 0} {$c < $n} {incr c} {
@@ -65,6 +43,7 @@ for {set r 0} {$r < $n} {incr r} {
         getcell npn13G2 child 0 0 parent ${x}um ${y}um
         identify q_${r}_${c}
         # Metal1: collector bar (y 1.01..1.25) and base bar (y -1.26..-1.02) joined on both sides
+        # (diode connection), a Metal2 bar over each side strap, and a Via2 down to the net's track
         rect metal1 [expr {$x - 1.6}] [expr {$y + 1.01}] [expr {$x + 1.6}] [expr {$y + 1.25}]
         rect metal1 [expr {$x - 1.6}] [expr {$y - 1.26}] [expr {$x + 1.6}] [expr {$y - 1.02}]
         foreach s {-1 1} {
@@ -82,6 +61,7 @@ for {set r 0} {$r < $n} {incr r} {
 }
 
 # ---------------------------------------------------------------- substrate grid (vss)
+# the shared rings carry contacts and Metal1, and the grid's outer edge ties the substrate
 set xs {}
 for {set c 0} {$c <= $n} {incr c} { lappend xs [expr {[ux $c] - 2.9}] }
 set ys {}
@@ -101,6 +81,7 @@ foreach x $xs {
 }
 
 # ---------------------------------------------------------------- emitters (vss)
+# run a Metal2 strip down each column, tied by Via1 to the grid above and below every unit
 for {set c 0} {$c < $n} {incr c} {
     set x [ux $c]
     rect metal2 [expr {$x - 0.5}] [expr {$y0 - 0.15}] [expr {$x + 0.5}] [expr {$y1 + 0.15}]

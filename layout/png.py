@@ -1,12 +1,4 @@
-"""Generates layout/<cell>.png: a small picture of build/layout/<cell>.gds, for the docs.
-
-    python3 layout/png.py CELL [--gds build/layout/CELL.gds] [--size 480]
-
-Run from the project's root after the cell's layout script has written its GDS. Uses the
-klayout Python module (KLayout's LayoutView, no window) with the kit's layer colours
-($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp when present). Implant, marker,
-fill, pin and text layers are hidden so the wiring reads. At the default 480 pixels the PNG is a few tens of kB.
-"""
+"""Generates layout/<cell>.png: a small picture of build/layout/<cell>.gds, for the docs."""
 import argparse
 import os
 import sys

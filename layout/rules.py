@@ -1,76 +1,5 @@
 #!/usr/bin/env python3
-"""bgr layout rules: LU.b (latch-up tie distance) and the wide-line space rules, measured on a GDS.
-
-Usage:
-    python3 layout/rules.py [--top CELL] [--max-list N] FILE.gds [FILE.gds ...]
-    python3 layout/rules.py build/layout/core_res.gds:core_res     (FILE:CELL picks the top cell per file)
-
-Each file is read with klayout.db and its top cell is flattened (the regions are taken through a
-recursive shape iterator, i.e. every shape of every instance, in the top cell's coordinates).
-Without --top or FILE:CELL the file must have exactly one top cell.
-
-Output (stdout), per file:
-    == FILE (top CELL, dbu 0.001 um)
-    lub_nplus_shapes = ...                 N+ areas outside a well (merged polygons)
-    lub_ties = ...                         substrate ties (merged polygons)
-    lub_violations = ...                   N+ pieces farther than 20 um from every tie
-    lub_worst_distance_um = ...            largest distance from any N+ point to its nearest tie
-                                           (inf: N+ but no tie; nan: no N+ at all)
-    lub_deck_style_violations = ...        whole N+ shapes with no part within 20 um (information)
-    wide_space_violations = ...            all wide-line space violations (sum over the rules below)
-    wide_space_worst_shortfall_um = ...    largest (required space - measured space); 0 if none
-    wide_space_<RULE>_violations = ...     only for rules with violations, with
-    wide_space_<RULE>_min_um = ...         the smallest space found for that rule
-    violation <RULE> at (x, y) um: ...     one line per violation (all of them unless --max-list)
-    PASS FILE  |  FAIL FILE  |  ERROR FILE: reason
-Progress goes to stderr, prefixed "rules:". Exit code: 0 when every file passes both rules,
-1 when a rule fails, 2 when a file cannot be checked (missing, unreadable, top cell not found,
-more than one top cell and none named, nothing drawn, a rule value not on the database grid).
-A check that cannot run is an error, never a pass.
-
-Where the layers and the rule meanings come from (IHP SG13G2 kit, $PDK_ROOT/ihp-sg13g2/libs.tech/
-klayout/tech/drc: rule_decks/layers_def.drc for the layer numbers, ihp-sg13g2.drc for the common
-derivations, rule_decks/feol/7_2_latchup.drc for LU.b, rule_decks/beol/5_16_metal1.drc,
-5_17_metaln.drc and 5_25_topmetal2.drc for M1.e/f, Mn.e/f and TM2.bR, values as in
-rule_decks/sg13g2_tech_default.json):
-
-  Layers (GDS layer/datatype): Activ 1/0, pSD 14/0, nSD.block 7/21, NWell 31/0, PWell.block 46/21,
-  DigiSub 60/0, Metal1 8/0, Metal2 10/0, Metal3 30/0, Metal4 50/0, Metal5 67/0, TopMetal2 134/0,
-  IND 27/0.  Only the drawing datatypes count (pins 8/2 etc. and fillers 8/22 etc. do not), as in
-  the deck.
-
-  LU.b, "N+ area outside a well" is the deck's nact_fet and "substrate tie" its ptap:
-    pwell    = chip extent - PWell.block - NWell - (1 nm rim of DigiSub)
-    nact_fet = (Activ - (pSD + nSD.block)) & pwell        N+ Activ in the p-substrate
-    ptap     = (Activ & pSD) & pwell                      P+ Activ in the p-substrate
-  Distance: Euclidean. The ties are grown by 20 um (Minkowski sum with a 256-gon inscribed in the
-  20 um circle, exact along the axes and at 45 degrees, at most 1.5 nm short elsewhere, so it never
-  calls a point covered that is farther than 20 um) and every part of nact_fet left outside is a
-  violation. This follows the words of the rule and of the deck's own message ("any portion of
-  N+Activ"); the deck's code is weaker: it grows the ties in 0.5 um octagon steps and flags an N+
-  shape only if no part of it is within 20 um (not_interacting). That count is printed as
-  lub_deck_style_violations for information; the verdict uses the stricter count.
-
-  Wide-line space, as the deck codes it (more exact than the words):
-    "wide line"   = the metal after an opening (sized by -w/2 then +w/2), i.e. the parts of the metal
-                    wider than w (a line exactly w wide is not wide);
-    "parallel run" = the projection of one edge of the pair onto the other, which must exceed the
-                    run: at least run + 1 database unit (the deck: run + 0.001 um);
-    "space"       = Euclidean distance between a metal edge and a facing wide-line edge; violations
-                    are spaces strictly below the value (the value itself passes).
-    M1.e   Metal1        w 0.30  run 1.0   space 0.22
-    M1.f   Metal1        w 10.0  run 10.0  space 0.60
-    Mn.e   Metal2..5     w 0.39  run 1.0   space 0.24
-    Mn.f   Metal2..5     w 10.0  run 10.0  space 0.60
-    TM2.bR TopMetal2     w 5.0   run 50.0  space 5.00   (the deck's recommended rule; TopMetal2
-                                                         under IND 27/0 is not a wide line there)
-  One difference from the deck on purpose: the deck runs metal.sep(wide) with KLayout's default
-  shielding, and since the wide region lies on the metal, the metal's own edges shield it; the
-  deck then misses a wide line whose neighbour is itself wide (checked with the kit's run_drc.py
-  on two 0.35 um Metal1 lines 0.20 um apart: no M1.e). Here the check runs without shielding and
-  the two mirror images of a pair (metal A to wide B, metal B to wide A) count once. A gap that
-  breaks two rules (e.g. M1.e and M1.f) counts once under each.
-"""
+"""Layout rules LU.b and wide-line space, measured on a GDS."""
 
 import argparse
 import math
@@ -80,6 +9,7 @@ import sys
 import klayout.db as db
 
 # ---- layers (layers_def.drc) ----
+# only the drawing datatypes count, as in the kit's deck (not pins 8/2 or fillers 8/22)
 ACTIV = (1, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
@@ -95,10 +25,12 @@ METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 # ---- rule values (sg13g2_tech_default.json) ----
-LU_B_UM = 20.0  # LU_b
+LU_B_UM = 20.0  # LU_b (feol/7_2_latchup.drc)
 CIRCLE_POINTS = 256
 
 # (rule, layer name, layer, wider than [um], run above [um], space [um], exclude layer or None)
+# as the beol decks code them (5_16_metal1, 5_17_metaln, 5_25_topmetal2); TM2.bR is the deck's
+# recommended rule, and TopMetal2 under IND is no wide line there
 WIDE_RULES = [
     ("M1.e", "Metal1", METAL1, 0.30, 1.0, 0.22, None),
     ("M1.f", "Metal1", METAL1, 10.0, 10.0, 0.60, None),
@@ -170,7 +102,10 @@ def region(layout, top, ld):
 
 # ---------------------------------------------------------------- LU.b
 def circle(r_dbu, npoints=CIRCLE_POINTS):
-    """An npoints-gon inscribed in the circle of radius r_dbu (vertices rounded inwards)."""
+    """An npoints-gon inscribed in the circle of radius r_dbu (vertices rounded inwards).
+
+    A growth by it never covers a point farther than r_dbu. At 256 points it is exact along the
+    axes and at 45 degrees, and at most 1.5 nm short elsewhere."""
     pts = []
     for k in range(npoints):
         a = 2.0 * math.pi * k / npoints
@@ -201,6 +136,8 @@ def uncovered(reg, ties, r_dbu):
 
 
 def check_lub(layout, top):
+    """LU.b as the deck derives its layers: N+ Activ in the p-substrate (nact_fet) against P+
+    Activ there (ptap), at a Euclidean distance."""
     dbu = layout.dbu
     activ = region(layout, top, ACTIV)
     psd = region(layout, top, PSD)
@@ -233,6 +170,9 @@ def check_lub(layout, top):
     limit = to_dbu(LU_B_UM, dbu, "LU.b distance")
     outside = uncovered(nact, ptap, limit)
     # the deck's reading: whole N+ shapes of which no part is within the limit
+    # Printed for information only. The verdict counts every piece of N+ beyond the limit, as the
+    # rule's words say ("any portion of N+Activ"), while the deck's code grows the ties in 0.5 um
+    # octagon steps and flags only shapes with no part near a tie.
     res["deck_style"] = nact.not_interacting(nact - outside).count()
     for p in outside.each():
         res["violations"].append((p.bbox(), f"N+ beyond {LU_B_UM:g} um of every substrate tie"))
@@ -270,6 +210,9 @@ def edge_key(e):
 
 
 def check_wide(layout, top):
+    """Wide-line space as the deck codes it: a wide line is the metal left after an opening by
+    w/2 (a line exactly w wide is not wide), the parallel run must exceed the value by at least
+    one database unit, and a space strictly below the value is a violation."""
     dbu = layout.dbu
     cache = {}
 
@@ -292,6 +235,11 @@ def check_wide(layout, top):
         wide = src.sized(-half).sized(half)
         found = []
         if not wide.is_empty():
+            # run without shielding and count each gap once
+            # The deck keeps KLayout's default shielding, so the metal's own edges shield the wide
+            # region on it and a wide line beside another wide line goes unflagged (checked with
+            # the kit's run_drc.py on two 0.35 um Metal1 lines 0.20 um apart). A gap that breaks
+            # two rules counts once under each.
             eps = metal.separation_check(wide, d, False, db.Metrics.Euclidian, None,
                                          min_proj, None, False)
             seen = set()

@@ -1,4 +1,4 @@
-"""CPU time by bench: known answers, both orders, missing input."""
+"""CPU-time table tests."""
 
 import os
 import pathlib

@@ -1,4 +1,4 @@
-"""Known-answer tests of trim/design.py (the resistors of core_res and level_dac)."""
+"""Resistor geometry tests."""
 import os
 import re
 import sys

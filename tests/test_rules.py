@@ -1,5 +1,4 @@
-"""Tests of layout/rules.py (LU.b and the wide-line space rules) on tiny GDS layouts that are
-written at test time from the shape descriptions in tests/cases/rules_layouts.py."""
+"""Layout rule tests."""
 
 import json
 import math

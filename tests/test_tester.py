@@ -1,4 +1,4 @@
-"""Trim tester parsing"""
+"""Trim tester tests."""
 
 import math
 

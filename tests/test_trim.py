@@ -1,4 +1,4 @@
-"""Known-answer tests of the production procedure (trim.procedure) on the known part."""
+"""Production procedure tests."""
 
 import math
 

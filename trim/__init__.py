@@ -1,4 +1,4 @@
-"""bgr's production procedure: two-point trim at 20 and 60 C (see trim.procedure)."""
+"""Production trim of bgr."""
 
 from trim.procedure import MeasurementError, TrimFailure, TrimResult, box_drift_ppm, trim
 

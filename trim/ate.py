@@ -1,12 +1,10 @@
-"""ATE stub: the procedure's measure() and program() on a user's tester.
-
-A user supplies three callables of the tester: set_temperature(temp_c) (returns once the
-part is soaked), set_codes(level, slope) (drives the trim pins; program() burns them), and
-read_vref() -> volts (the chopped output, averaged over a whole number of clock periods).
-"""
+"""ATE stub of the procedure's measure() and program()."""
 
 
 class AteStub:
+    """set_temperature(temp_c) must return only once the part is soaked, and read_vref() must
+    average the chopped output over a whole number of clock periods."""
+
     def __init__(self, set_temperature, set_codes, read_vref, burn=None):
         self.set_temperature, self.set_codes, self.read_vref, self.burn = set_temperature, set_codes, read_vref, burn
         self.temp_c = None

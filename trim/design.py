@@ -1,19 +1,4 @@
-"""Resistor geometry of the bgr core and level DAC, with the kit's rppd end terms (DR8).
-
-This module mirrors circuits/core_res.sp and circuits/level_dac.sp: every length and count
-below is the very number drawn there. The production procedure takes its ratios from here,
-so a ratio always carries the rppd ends.
-
-rppd, as the kit's card (libs.tech/ngspice/models/resistors_mod.lib, subckt rppd, r3_cmc
-model res_rppd) builds it, for drawn width w and length l (um), no bends:
-    body = rsh * l / (w + 0.012) * (1 + TC1*dT + TC2*dT^2)
-           (the subckt passes weff = w + 0.006 um and the model adds xw = 0.006 um)
-    ends = 2 * 35 / w * (1 + TC1_END*dT)          (rc = rzspec/w, rzspec = 35 Ohm*um, per end)
-    dT   = temp_c - 27                            (the model's tnom is ngspice's default, 27 C)
-with TC1 = 170e-6/K, TC2 = 0.4e-6/K^2 (body only) and TC1_END = -950e-6/K. Checked against
-ngspice at tt: w=1 l=10 -> 2639.2 Ohm, w=1 l=100 -> 25761.7 Ohm at 27 C (26159.7 at 105 C,
-25519.7 at -40 C); this formula gives the same to 0.1 Ohm.
-"""
+"""Resistor geometry of the core and level DAC (DR8)."""
 
 RSH = 260.0            # Ohm/sq, typical (234 bcs, 286 wcs)
 DW_UM = 0.012          # width added to the drawn width: 0.006 in the subckt + xw 0.006
@@ -49,7 +34,14 @@ MIRROR_OUT_RATIO = 0.5  # I_out / I_A: the mirror's A, B and output branches are
 
 
 def rppd(w_um, l_um, temp_c=27.0, rsh=RSH):
-    """Resistance (Ohm) of one straight rppd of drawn width w_um and length l_um."""
+    """Resistance (Ohm) of one straight rppd of drawn width w_um and length l_um.
+
+    As the kit's card builds it (resistors_mod.lib, subckt rppd, r3_cmc model res_rppd):
+        body = rsh * l / (w + 0.012) * (1 + TC1*dT + TC2*dT^2)
+        ends = 2 * 35 / w * (1 + TC1_END*dT)
+    with dT from the model's tnom, ngspice's default of 27 C. The subckt passes weff = w + 0.006
+    and the model adds xw = 0.006. ngspice at tt agrees within 0.1 Ohm (tests/test_design.py).
+    """
     if w_um <= 0 or l_um <= 0:
         raise ValueError("rppd needs positive width and length")
     dt = temp_c - T_REF_C

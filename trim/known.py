@@ -1,15 +1,4 @@
-"""The known-answer part: the core's design equations with set parameters.
-
-It answers measure(temp_c, level, slope) like the transistors would, from
-
-    V_BE = NF*V_T*ln(I/IS(T)),  IS(T) = IS*[(T/T0)^XIS * exp(-EA*(1 - T/T0)/(k*T))]^(1/NF)
-    I_Q2*R1(s) = V_BE1 + vos - V_BE2                      (the amplifier holds tap = A + vos)
-    I_A = I_Q1 + V_BE1/R2,  I_B = I_Q2 + (V_BE1 + vos + I_Q2*R(d->t_s))/R2,  I_A = (1+eps)*I_B
-    V_out = m * I_A * R_tap(L)
-
-with every resistor from trim.design (rppd end terms included) times a sheet-resistance
-scale. The kit's npn13G2 figures (EA, XIS, NF, IS) are the defaults.
-"""
+"""Known-answer part for the procedure's tests."""
 
 import math
 from dataclasses import dataclass
@@ -25,6 +14,16 @@ T0 = 300.15  # K, the model's TNOM (27 C)
 
 @dataclass
 class KnownPart:
+    """The core's design equations with set parameters, measured as the transistors would be:
+
+        V_BE = NF*V_T*ln(I/IS(T)),  IS(T) = IS*[(T/T0)^XIS * exp(-EA*(1 - T/T0)/(k*T))]^(1/NF)
+        I_Q2*R1(s) = V_BE1 + vos - V_BE2                      (the amplifier holds tap = A + vos)
+        I_A = I_Q1 + V_BE1/R2,  I_B = I_Q2 + (V_BE1 + vos + I_Q2*R(d->t_s))/R2,  I_A = (1+eps)*I_B
+        V_out = m * I_A * R_tap(L)
+
+    Every resistor comes from trim.design times a sheet-resistance scale.
+    """
+
     design: object = None
     rsh_scale: float = 1.0  # all resistors together (process)
     m: float = 0.5  # I_out / I_A

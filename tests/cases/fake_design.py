@@ -1,9 +1,4 @@
-"""A small made-up design with the interface of trim.design, for the procedure's tests.
-
-Round numbers, so that its answers can be checked by hand: R2 = 130 kOhm, R(t_s -> qb) =
-19 kOhm * (1 - 0.03*(s - 8)), the string from d to qb 26 kOhm, R_tap(L) = 138 kOhm + L * 125 Ohm;
-every resistor with the rppd body's +170 ppm/K.
-"""
+"""Made-up design with round numbers."""
 
 SLOPE_MID = 8
 LEVEL_MID = 32

@@ -1,13 +1,6 @@
-"""Tiny layouts for tests/test_rules.py (layout/rules.py), described as shapes; the tests write
-them to GDS in tmp_path (no GDS is committed).
+"""Tiny layouts for the layout rule tests."""
 
-A layout is a dict:
-    "shapes": [(layer name, x1, y1, x2, y2), ...]     boxes in um, in the top cell "TOP"
-    "cells":  {name: [shapes...]}                      optional child cells
-    "insts":  [(cell name, dx, dy), ...]               optional placements of them in TOP (um)
-Layer names map to the kit's GDS layer/datatype in LAYERS (rule_decks/layers_def.drc).
-"""
-
+# the kit's GDS layer and datatype of each name (layers_def.drc)
 LAYERS = {
     "Activ": (1, 0),
     "nSD.block": (7, 21),
@@ -26,6 +19,8 @@ LAYERS = {
 
 
 def layout(*shape_lists, cells=None, insts=None):
+    """Boxes (layer name, x1, y1, x2, y2) in um in the top cell TOP, with optional child cells
+    {name: boxes} placed in TOP as (cell name, dx, dy)."""
     shapes = [s for lst in shape_lists for s in lst]
     return {"shapes": shapes, "cells": cells or {}, "insts": insts or []}
 
