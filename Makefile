@@ -6,14 +6,14 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := hbt_array core_res amp_front
-BENCHES := chop chop_at trim startup startup_held psrr loop noise clkgen vbe slope_tree enable det
+BENCHES := chop chop_at trim model startup startup_held psrr loop noise clkgen vbe slope_tree enable det
 CROSSINGS     := ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs
 CROSSED       := vbe core_res amp_front slope_tree clkgen psrr loop
 RECORDS       := chop startup_held
 RECORD_CROSSINGS := ss_3v6_m40c ff_3v0_105c
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: help test layout rules signoff hint crossings $(BENCHES)
+.PHONY: help test layout rules signoff hint crossings model-records model-params $(BENCHES)
 
 help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
@@ -23,6 +23,8 @@ help:
 	@echo "make signoff         layout, then signoff run on every configuration in signoff/"
 	@echo "make hint            rewrite the operating-point hints, benches/hint.sp (about 25 min on 5 cores)"
 	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
+	@echo "make model-records   the model bench at CORNER, then the model's code maps, temperature and supply records"
+	@echo "make model-params    the model bench at tt, then its parameters into model/tt/ for the testbench"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 
 # set up the test environment
@@ -92,3 +94,16 @@ crossings: layout
 
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) $(if $(AT),--at $(AT))
+
+# run the model bench at a corner, then the records too long for CI from its parameters
+# A record that misses its check is written down in the summary and fails the target.
+model-records: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)/bench
+	python3 model/records.py $$(find build/model/$(CORNER)/bench -name bgr_params.svh | head -n 1) \
+	  --out build/model/$(CORNER) --doc doc/model-records-$(CORNER).md \
+	  --run "of $$(git log -1 --format=%h)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with changes')"
+
+# refresh the testbench's parameters from the model bench at tt
+model-params: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt/bench
+	cp $$(find build/model/tt/bench -name bgr_params.svh | head -n 1) model/tt/bgr_params.svh

@@ -30,6 +30,7 @@ def main():
         curve = tester.sweep(level, slope)
         temps = sorted(curve)
         drift = procedure.box_drift_ppm(temps, [curve[t] for t in temps])
+        print("note: trimmed curve: " + " ".join(f"{t:g}:{curve[t]:.6f}" for t in temps))
         chopped = {t: tester.chopped(t, level, slope) for t in CHOP_TEMPS}
         for t, (vchop, vmean, vraw, lag) in chopped.items():
             print(f"note: {t:g} C: chopped {vchop:.6f} V (window mean of vref {vraw:.6f} V, filter lag "

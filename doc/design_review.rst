@@ -100,7 +100,9 @@ corner with ``make BENCH CORNER=slow_cold``.
        checks them against ngspice.
      - ``slope_tree_codes`` and ``level_tree_codes`` met at tt in slope_tree. The trimmed
        error over 18 seeds is −0.23 to +0.64 mV at 20 °C and −0.27 to +0.50 mV at 60 °C
-       (``accuracy_20c_mismatch``, ``accuracy_60c_mismatch`` met).
+       (``accuracy_20c_mismatch``, ``accuracy_60c_mismatch`` met). The model bench takes
+       every ratio with its ends from the block simulations of ``core_res`` and ``level_dac``
+       and agrees with the transistors within 0.073 / 0.089 / 0.083 mV (``model_agreement``).
    * - DR9
      - Twenty-seven trim runs of two chopped transients each, with the chop and start-up
        runs, cost 18 to 35 minutes of transients on 8 cores.
@@ -387,5 +389,5 @@ corner with ``make BENCH CORNER=slow_cold``.
      - The table is this one file with the current figures, ``trim/procedure.py`` opens with
        a title, and the bench targets draw the layout first, so ``make chop`` runs on a
        fresh clone.
-     - This file, and ``make -n chop`` in a fresh clone. The circuit files' openings are
-       rewritten with the datasheet and the model, still to come.
+     - This file, and ``make -n chop`` in a fresh clone. Every circuit, bench and script now
+       opens with a title line only.
