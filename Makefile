@@ -101,7 +101,7 @@ model-records: layout
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)/bench
 	python3 model/records.py $$(find build/model/$(CORNER)/bench -name bgr_params.svh | head -n 1) \
 	  --out build/model/$(CORNER) --doc doc/model-records-$(CORNER).md \
-	  --run "of $$(git log -1 --format=%h)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with changes')"
+	  --run "of $$(git log -1 --format=%h)$$(git status --porcelain --untracked-files=no -- . ':!doc/model-records-*.md' | grep -q . && echo ' with changes')"
 
 # refresh the testbench's parameters from the model bench at tt
 model-params: layout

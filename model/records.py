@@ -102,7 +102,7 @@ def main():
         f"# Model records at {corner}",
         "",
         f"Written by `model/records.py` from the parameters of the model bench run {args.run}",
-        f"(`signoff sim signoff/bgr.toml model --corner {corner}`), at {vdd:g} V unless a supply is",
+        f"(`signoff sim signoff/bgr.toml model --corner {corner}`), at {vdd:.1f} V unless a supply is",
         "given. Every figure here is from the real-number model, whose blocks were simulated with",
         "the drawn parts extracted. The CSV records are left in the run's folder and not committed.",
         "",
