@@ -1,6 +1,6 @@
 # Model records at tt
 
-Written by `model/records.py` from the parameters of the model bench run of 433f61d with changes
+Written by `model/records.py` from the parameters of the model bench run of d44fb05
 (`signoff sim signoff/bgr.toml model --corner tt`), at 3.3 V unless a supply is
 given. Every figure here is from the real-number model, whose blocks were simulated with
 the drawn parts extracted. The CSV records are left in the run's folder and not committed.
