@@ -13,7 +13,7 @@ RECORDS       := chop startup_held
 RECORD_CROSSINGS := ss_3v6_m40c ff_3v0_105c
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: help test layout rules signoff hint crossings model-records model-params $(BENCHES)
+.PHONY: help test layout rules signoff hint crossings model-records model-params plots $(BENCHES)
 
 help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
@@ -25,6 +25,7 @@ help:
 	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
 	@echo "make model-records   the model bench at CORNER, then the model's code maps, temperature and supply records"
 	@echo "make model-params    the model bench at tt, then its parameters into model/tt/ for the testbench"
+	@echo "make plots           the datasheet's plots, doc/plots/*.png, from a finished sign-off run (PLOT_RUNS=build/signoff/bgr)"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 
 # set up the test environment
@@ -107,3 +108,11 @@ model-records: layout
 model-params: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt/bench
 	cp $$(find build/model/tt/bench -name bgr_params.svh | head -n 1) model/tt/bgr_params.svh
+
+# draw the datasheet's plots from a finished sign-off run
+# matplotlib is installed here only, so that CI's tests need no plotting package.
+PLOT_RUNS ?= build/signoff/bgr
+
+plots: $(PYTHON)
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(PLOT_RUNS)

@@ -284,16 +284,6 @@ class Model:
     def mean(self, temp, vdd, level, slope):
         return self.values([(temp, vdd, level, slope)])[0][0]
 
-    def chopped(self, temp, vdd, level, slope):
-        """(ripple p-p in mV, chopped level in V) once settled."""
-        text = self.run(f"+ripple_temp={temp:g}", f"+ripple_vdd={vdd:g}", f"+ripple_level={level}",
-                        f"+ripple_slope={slope}")
-        ripple = re.search(rf"ripple_mv = ({NUMBER})", text)
-        level_v = re.search(rf"chopped_v = ({NUMBER})", text)
-        if not ripple or not level_v:
-            raise BenchError(f"the model's chopped run printed no ripple: {text.strip()}")
-        return float(ripple[1]), float(level_v[1])
-
 
 def main():
     began = time.monotonic()
@@ -344,7 +334,6 @@ def main():
     print(f"note: the procedure run on the model picks slope {own.slope}, level {own.level}; "
           f"on the transistors slope {slope}, level {level}")
     step = model.mean(27.0, vdd, min(level + 1, 63), slope) - model.mean(27.0, vdd, min(level + 1, 63) - 1, slope)
-    ripple, chopped = model.chopped(home, vdd, level, slope)
     line = (model.mean(27.0, 3.6, level, slope) - model.mean(27.0, 3.0, level, slope)) / 0.6
     print(f"note: {model.runs} model runs")
     print(f"trim_slope_code = {slope}")
@@ -352,8 +341,6 @@ def main():
     print(f"model_drift_ppm = {procedure.box_drift_ppm(temps, [row[0] for row in rows]):.3f}")
     print(f"level_step_mv = {step * 1e3:.5f}")
     print(f"line_mv_v = {line * 1e3:.4f}")
-    print(f"ripple_mv = {ripple:.5f}")
-    print(f"chopped_minus_mean_mv = {(chopped - model.mean(home, vdd, level, slope)) * 1e3:.4f}")
     print(f"worst_temp_c = {worst:g}")
     print(f"blocks_s = {blocks_s:.1f}")
     print(f"transistors_s = {transistors_s:.1f}")

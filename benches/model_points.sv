@@ -9,48 +9,25 @@ module model_points;
   logic [3:0] slp = 4'd8;
   bgr dut (.vdd(vdd), .temp(temp), .en(en), .clk(clk), .lvl(lvl), .slp(slp), .vref(vref));
 
-  logic running = 1'b0;
-  always #500 if (running) clk = ~clk;
-
   string points, values;
   integer fin, fout, level, slope;
-  real t, v, high, low;
+  real t, v;
 
   initial begin
     #1;
 
     // static values at each point: mean, phase 0, phase 1
-    if ($value$plusargs("points=%s", points) && $value$plusargs("values=%s", values)) begin
-      fin = $fopen(points, "r");
-      fout = $fopen(values, "w");
-      if (fin == 0 || fout == 0) $fatal(1, "cannot open %s or %s", points, values);
-      while ($fscanf(fin, "%f %f %d %d\n", t, v, level, slope) == 4)
-        $fdisplay(fout, "%.9e %.9e %.9e", dut.v_mean(t, v, level, slope),
-                  dut.v_phase(t, v, level, slope, dut.VOS_RAW), dut.v_phase(t, v, level, slope, -dut.VOS_RAW));
-      $fclose(fin);
-      $fclose(fout);
-    end
+    if (!$value$plusargs("points=%s", points) || !$value$plusargs("values=%s", values))
+      $fatal(1, "give +points=FILE and +values=FILE");
+    fin = $fopen(points, "r");
+    fout = $fopen(values, "w");
+    if (fin == 0 || fout == 0) $fatal(1, "cannot open %s or %s", points, values);
+    while ($fscanf(fin, "%f %f %d %d\n", t, v, level, slope) == 4)
+      $fdisplay(fout, "%.9e %.9e %.9e", dut.v_mean(t, v, level, slope),
+                dut.v_phase(t, v, level, slope, dut.VOS_RAW), dut.v_phase(t, v, level, slope, -dut.VOS_RAW));
+    $fclose(fin);
+    $fclose(fout);
 
-    // chopped output at one point: peak-to-peak over two clock periods once settled
-    if ($value$plusargs("ripple_temp=%f", temp)) begin
-      void'($value$plusargs("ripple_vdd=%f", vdd));
-      void'($value$plusargs("ripple_level=%d", level));
-      void'($value$plusargs("ripple_slope=%d", slope));
-      lvl = level;
-      slp = slope;
-      en = 1'b1;
-      running = 1'b1;
-      #150000;
-      high = vref;
-      low = vref;
-      repeat (200) begin
-        #10;
-        if (vref > high) high = vref;
-        if (vref < low) low = vref;
-      end
-      $display("ripple_mv = %.6f", (high - low) * 1e3);
-      $display("chopped_v = %.9f", (high + low) / 2.0);
-    end
     $finish;
   end
 endmodule

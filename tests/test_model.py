@@ -7,7 +7,7 @@ import subprocess
 import numpy
 import pytest
 
-from model import BenchError, agreement, corner_of, fit_vbe, quadratic, read_table
+from model import BenchError, Model, agreement, corner_of, fit_vbe, quadratic, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -92,3 +92,17 @@ def test_model_testbench(tmp_path):
     assert "tb_bgr: PASS" in done.stdout
     assert "FAIL" not in done.stdout
     assert math.isfinite(float(done.stdout.split("ripple ")[1].split()[0]))
+
+
+# evaluate the model through the bench's driver
+def test_model_values_known_answer(tmp_path):
+    model = Model(tmp_path, ROOT / "model" / "tt")
+    (mid, phase0, phase1), (up, _, _) = model.values([(27.0, 3.3, 32, 8), (27.0, 3.3, 33, 8)])
+    assert 0.595 < mid < 0.605
+    assert phase0 == pytest.approx(mid) and phase1 == pytest.approx(mid)
+    assert (up - mid) * 1e3 == pytest.approx(0.504, abs=0.01)
+
+
+def test_model_refuses_missing_parameters(tmp_path):
+    with pytest.raises(BenchError):
+        Model(tmp_path, tmp_path)
