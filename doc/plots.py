@@ -1,7 +1,4 @@
-"""Datasheet plots of bgr.
-
-Generates doc/plots/*.png from the run folders of one sign-off run of signoff/bgr.toml.
-"""
+"""Datasheet plots, generated into doc/plots/ from a sign-off run."""
 
 import argparse
 import concurrent.futures
