@@ -32,9 +32,10 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the fresh-clone `.ci/run` of 6979438 (**CI** = `signoff run signoff/bgr.toml`,
-December 25): SIGNOFF OPEN, every failure on `signoff/pending`. Wall and CPU time, by bench,
-are in [doc/ci-time.md](doc/ci-time.md). The commits after that run change documents only. The three drawn parts of the core
+Figures of the fresh-clone `.ci/run` of 1d7b8aa (**CI** = `signoff run signoff/bgr.toml`,
+December 25): SIGNOFF OPEN with 37 of 39 rows met, every failure on `signoff/pending`, and the
+four planted faults caught. Wall and CPU time, by bench, are in [doc/ci-time.md](doc/ci-time.md).
+The commits after that run change documents only. The three drawn parts of the core
 (`hbt_array`, `core_res`, `amp_front`) are simulated from their extracted layout in every
 whole-circuit bench, the other blocks from their schematics; signoff labels such figures
 "schematic" because not every cell is drawn. The drawn parts alone are signed off in
@@ -74,16 +75,16 @@ whole-circuit bench, the other blocks from their schematics; signoff labels such
 | model against the transistors, trimmed, −40 to 105 °C (0.6 mV) | 0.073 mV | 0.089 mV | 0.083 mV | model | met |
 | level step of the model at the trimmed codes (0.495–0.510 mV, project) | 0.503 mV | 0.499 mV | 0.504 mV | model | met |
 
-Every chopped record starts with its analog nodes at the mean of the two static phases, so
-the filter lag that it takes out is a fraction of a millivolt (doc/notes/321). The chopped
-error at the seeds, and the trimmed chopped level's departure from the static mean at slow_cold
-seed 6, are then the chopper's residual offset (doc/notes/315); the divide-by-two of the clock
+Every chopped record starts with its analog nodes at the mean of the two static phases, so the
+filter lag that it takes out is a fraction of a millivolt (doc/notes/321). The chopped error at
+the seeds, and the trimmed chopped level's departure from the static mean at slow_cold seed 6,
+are then the chopper's residual offset (doc/notes/315); the divide-by-two of the clock
 generator, not yet in, halves it. Every static solution starts from a hint made at its own
 corner, temperature and supply, and each whole-circuit bench prints the hint it took
-(doc/notes/322). Every whole-circuit operating
-point starts with the 16 dummy HBTs of the array off, where ngspice's Newton otherwise fails
-(doc/notes/317, 319). The blocks' shortest benches at the crossings of the ranges, and the chopped records chop and
-startup_held at two of them, all meet their rows ([doc/crossings.md](doc/crossings.md)).
+(doc/notes/322). Every whole-circuit operating point starts with the 16 dummy HBTs of the array
+off, where ngspice's Newton otherwise fails (doc/notes/317, 319). The blocks' shortest benches
+at the crossings of the ranges, and the chopped records chop and startup_held at two of them,
+all meet their rows ([doc/crossings.md](doc/crossings.md)).
 `signoff/pending` holds every row not met with its reason.
 
 ## Set-up

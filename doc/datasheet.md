@@ -117,7 +117,7 @@ inside both ranges.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the fresh-clone CI run of commit 433f61d (`.ci/run`,
+Every figure in this section comes from the fresh-clone CI run of commit 1d7b8aa (`.ci/run`,
 which runs `signoff run` on `signoff/bgr.toml` and `signoff/core.toml`). Its verdict is SIGNOFF
 OPEN for `bgr`, with every failure on `signoff/pending`, and SIGNOFF PASS for `core`. The column
 "from" says what was simulated:
@@ -130,7 +130,7 @@ OPEN for `bgr`, with every failure on `signoff/pending`, and SIGNOFF PASS for `c
   bench of `signoff/bgr.toml`).
 - **sch**: one device or block alone, from its schematic.
 
-No figure here comes from the model. The benches drive `en`, `clk` and the codes from CMOS
+Only the model's own row comes from the model. The benches drive `en`, `clk` and the codes from CMOS
 drivers on `vdd` through 1 kΩ with 5 ns edges, feed `vdd` through 1 Ω, and load `vref` with 2 pF
 (`benches/fixture.sp`). Codes are mid codes unless a row says otherwise. Mismatch samples are
 ten at tt for `chop`, six a corner for `trim`, two a corner for `startup` and ten a corner for
@@ -178,7 +178,7 @@ printed and gates nothing.
 | ΔV_BE of `hbt_array`, Q1 against the 8 units at equal currents (53.6 to 56.6 mV) | 55.11 mV | 55.13 mV | 55.09 mV | ext | vbe | met |
 | R2/R1(8) of `core_res` (5.91 to 6.04) | 5.977 | 5.978 | 5.976 | ext | core_res | met |
 | current pumped by the `amp_front` input chopper (±0.27 nA) | −0.0013 nA | −0.0011 nA | −0.0013 nA | ext | amp_front | met |
-| model against the transistors, trimmed output (0.6 mV) | | | | | model | not in this run |
+| model against the transistors, trimmed output, −40 to 105 °C (0.6 mV) | 0.073 mV | 0.089 mV | 0.083 mV | model and sch+ext | model | met |
 
 These figures are not met:
 
@@ -192,15 +192,16 @@ These figures are not met:
   times about 4.5 at the output, plus the same bias (doc/notes/321).
 
 The stretch drift row of 20 ppm/°C is judged at the three corners only, where it is met. One
-mismatch sample, fast_hot sample 5, reads 20.2 ppm/°C. The real-number model and its bench came
-after 433f61d, so this run has no figure for the model's agreement with the transistors
-(0.6 mV). The section Model below describes the model. `signoff/pending` holds the reason for
+mismatch sample, fast_hot sample 5, reads 20.2 ppm/°C. The section Model below describes the
+model and its agreement with the transistors. `signoff/pending` holds the reason for
 each open row and for the parts not yet built, among them the clock generator's divider.
 
 ## Plots
 
 `make plots` runs `doc/plots.py` on the run folders of a sign-off run (by default
-`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 433f61d. For a
+`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 433f61d, whose
+circuits and benches are those of 1d7b8aa but for comments, the trim bench's printed curve and
+the model bench. For a
 waveform it copies the run's expanded deck into `build/plots/`, adds a `wrdata` after the
 analysis, runs it again, and stops unless the rerun prints the run's own figures. For the trim
 curves it repeats each trim run's measurements in order with the transistor tester
