@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from trim import design, procedure  # noqa: E402
 from trim.known import KnownPart  # noqa: E402
-from tester import SpiceTester  # noqa: E402
+from tester import NUMBER, SimulationError, SpiceTester, header_corner  # noqa: E402
 
 TEMPS = (-40.0, -20.0, 0.0, 20.0, 27.0, 40.0, 60.0, 80.0, 105.0)
 I_REF = 2.7e-6          # Q1's bench current at T_REF_K, PTAT
@@ -26,7 +26,6 @@ VG_SPAN = (0.6, 2.0, 0.002)  # vdd - vg swept, volts
 TEST_CURRENT = 100e-9   # into the tap, for its source resistance
 LEVEL_CODES = (0, 32, 63)
 RSH = {"res_typ": 260.0, "res_bcs": 234.0, "res_wcs": 286.0}
-NUMBER = r"[-+0-9.eE]+"
 
 
 class BenchError(RuntimeError):
@@ -35,12 +34,14 @@ class BenchError(RuntimeError):
 
 def corner_of(header_text):
     """(vdd, temp, resistor sheet scale) of the signoff header."""
-    vdd = re.search(rf"^\s*\.param\s+vdd\s*=\s*({NUMBER})", header_text, re.M | re.I)
-    temp = re.search(rf"^\s*\.temp\s+({NUMBER})", header_text, re.M | re.I)
+    try:
+        vdd, temp = header_corner(header_text)
+    except SimulationError as failure:
+        raise BenchError(str(failure)) from None
     res = re.search(r"cornerRES\.lib\s+(res_\w+)", header_text)
-    if not vdd or not temp or not res or res[1] not in RSH:
-        raise BenchError("the header gives no '.param vdd', '.temp' or resistor corner")
-    return float(vdd[1]), float(temp[1]), RSH[res[1]] / RSH["res_typ"]
+    if not res or res[1] not in RSH:
+        raise BenchError("the header names no resistor corner of the kit")
+    return vdd, temp, RSH[res[1]] / RSH["res_typ"]
 
 
 def code_pins(code, bits, vdd_node="vdd"):
@@ -74,10 +75,8 @@ def linear_source(points, index):
     return f"{value:.6e} + {slope:.6e}*(temper-27)"
 
 
-def deck(title, header, netlist, body, script, includes=()):
-    return "\n".join([f"model bench: {title}", f".include {header}", f".include {netlist}",
-                      *(f".include {ROOT / 'circuits' / name}" for name in includes),
-                      ".options rshunt=1e14", "vdd vdd 0 {vdd}", *body, ".control", "set num_threads=1",
+def deck(title, header, netlist, body, script):
+    return "\n".join([f"model bench: {title}", f".include {header}", f".include {netlist}", ".options rshunt=1e14", "vdd vdd 0 {vdd}", *body, ".control", "set num_threads=1",
                       "set wr_singlescale", "set wr_vecnames", *script, "quit", ".endc", ".end", ""])
 
 

@@ -70,6 +70,15 @@ def parse_value(lines, name):
     return found
 
 
+def header_corner(text):
+    """(vdd, temperature) that a signoff header sets, or SimulationError."""
+    vdd = re.search(rf"^\s*\.param\s+vdd\s*=\s*({NUMBER})", text, re.M | re.I)
+    home = re.search(rf"^\s*\.temp\s+({NUMBER})", text, re.M | re.I)
+    if not vdd or not home:
+        raise SimulationError("the header gives no '.param vdd' or no '.temp'")
+    return float(vdd[1]), float(home[1])
+
+
 def hint_name(lines):
     """The hint's name from ngspice's answer to echo "hint = ...", or SimulationError."""
     names = [match[1] for match in (re.match(r"hint = ([A-Za-z]\w*)\s*$", line) for line in lines) if match]
@@ -156,12 +165,7 @@ class SpiceTester:
     def __init__(self, header, netlist, folder, log=None, trim_temps=(20.0, 60.0), sweep_temps=None):
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = pathlib.Path(header).read_text()
-        vdd = re.search(rf"^\s*\.param\s+vdd\s*=\s*({NUMBER})", text, re.M | re.I)
-        home = re.search(rf"^\s*\.temp\s+({NUMBER})", text, re.M | re.I)
-        if not vdd or not home:
-            raise SimulationError(f"{header} gives no '.param vdd' or no '.temp'")
-        self.vdd, self.home = float(vdd[1]), float(home[1])
+        self.vdd, self.home = header_corner(pathlib.Path(header).read_text())
         self.trim_temps = tuple(trim_temps)
         self.sweep_temps = tuple(sweep_temps) if sweep_temps else tuple(float(t) for t in range(-40, 106, 5))
         self.hbts = array_hbts(pathlib.Path(netlist).read_text())
@@ -473,10 +477,7 @@ class SpiceTester:
             self.all_off = all_off
             try:
                 # probe the first point alone, so that a failed start costs no whole record
-                self.reset(newton=True)
-                self.command(f"option temp={temp_c}")
-                if any("Transient op started" in line for line in self.command("tran 1n 1n")):
-                    raise SimulationError("Newton found no first point, the transient op did")
+                self._newton("tran 1n 1n", temp_c)
                 self.command("destroy all")
                 self.reset(newton=True)
                 if any("Transient op started" in line for line in run()):

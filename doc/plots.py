@@ -246,16 +246,23 @@ def save(fig, path):
     print(f"plots: wrote {path} ({path.stat().st_size // 1024} KB)", flush=True)
 
 
+def plot_phases(reruns, ax, bench, figure_name, column_name, scale, draw, label):
+    """Both static phases of one bench at every corner, phase 0 solid and phase 1 dashed."""
+    for corner in CORNERS:
+        values = []
+        for phase, style in ((0, "-"), (1, "--")):
+            rerun = reruns[f"{bench}/{corner}_phase_{phase}"]
+            wave = read_wave(rerun.wave)
+            values.append(rerun.check()[figure_name])
+            getattr(ax, draw)(column(wave, "frequency"), [v * scale for v in column(wave, column_name)], style,
+                              color=COLOURS[corner])
+        ax.plot([], [], color=COLOURS[corner], label=label(corner, values))
+
+
 def plot_psrr(reruns, out):
     fig, ax = figure()
-    for corner in CORNERS:
-        at_10k = []
-        for phase, style in ((0, "-"), (1, "--")):
-            rerun = reruns[f"psrr/{corner}_phase_{phase}"]
-            wave = read_wave(rerun.wave)
-            at_10k.append(rerun.check()["psrr_db"])
-            ax.semilogx(column(wave, "frequency"), column(wave, "rejection"), style, color=COLOURS[corner])
-        ax.plot([], [], color=COLOURS[corner], label=f"{corner}: {at_10k[0]:.1f} / {at_10k[1]:.1f} dB at 10 kHz")
+    plot_phases(reruns, ax, "psrr", "psrr_db", "rejection", 1.0, "semilogx",
+                lambda corner, v: f"{corner}: {v[0]:.1f} / {v[1]:.1f} dB at 10 kHz")
     ax.axhline(50, color="k", linewidth=0.8, linestyle=":")
     ax.axvline(10e3, color="k", linewidth=0.8, linestyle=":")
     ax.set_xlabel("frequency (Hz)")
@@ -295,15 +302,8 @@ def plot_startup(reruns, out, ramp_us=10.0):
 
 def plot_noise(reruns, out):
     fig, ax = figure()
-    for corner in CORNERS:
-        at_100k = []
-        for phase, style in ((0, "-"), (1, "--")):
-            rerun = reruns[f"noise/{corner}_phase_{phase}"]
-            wave = read_wave(rerun.wave)
-            at_100k.append(rerun.check()["vn_nv"])
-            ax.loglog(column(wave, "frequency"), [v * 1e9 for v in column(wave, "onoise_spectrum")], style,
-                      color=COLOURS[corner])
-        ax.plot([], [], color=COLOURS[corner], label=f"{corner}: {at_100k[0]:.0f} / {at_100k[1]:.0f} nV/√Hz at 100 kHz")
+    plot_phases(reruns, ax, "noise", "vn_nv", "onoise_spectrum", 1e9, "loglog",
+                lambda corner, v: f"{corner}: {v[0]:.0f} / {v[1]:.0f} nV/√Hz at 100 kHz")
     ax.plot([100e3], [250], "kv")
     ax.annotate("stretch row", xy=(100e3, 250), xytext=(30e3, 420), fontsize=8)
     ax.set_xlabel("frequency (Hz)")

@@ -298,7 +298,6 @@ def _rules_module():
     return mod
 
 
-@pytest.mark.skipif(not (KIT_DRC / "rule_decks/layers_def.drc").is_file(), reason="kit not installed")
 def test_layers_and_values_match_the_kit():
     R = _rules_module()
     text = (KIT_DRC / "rule_decks/layers_def.drc").read_text()

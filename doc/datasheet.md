@@ -199,13 +199,11 @@ each open row and for the parts not yet built, among them the clock generator's 
 ## Plots
 
 `make plots` runs `doc/plots.py` on the run folders of a sign-off run (by default
-`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 433f61d, whose
-circuits and benches are those of 1d7b8aa but for comments, the trim bench's printed curve and
-the model bench. For a
+`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 1d7b8aa. For a
 waveform it copies the run's expanded deck into `build/plots/`, adds a `wrdata` after the
-analysis, runs it again, and stops unless the rerun prints the run's own figures. For the trim
-curves it repeats each trim run's measurements in order with the transistor tester
-(`benches/tester.py`), checks them against the run's, and then sweeps the final codes. Every
+analysis, runs it again, and stops unless the rerun prints the run's own figures. The trim
+curves are the ones that each trim run prints (a run that printed none is replayed with the
+transistor tester, `benches/tester.py`, and checked against the run's measurements). Every
 plot is sch+ext.
 
 ![Supply rejection](plots/psrr.png)
@@ -241,8 +239,8 @@ At the ten tt samples the ripple reaches 0.069 mV.
 
 Trimmed output against temperature, the mean of both static phases from DC sweeps at the final
 codes, for tt, slow_cold and fast_hot (thick) and their six mismatch samples each (thin). The
-curves are those of the CI run folders `spec/trim/CORNER` and `spec/trim/CORNER_sample_N`, swept
-again by `doc/plots.py`, and their box drifts equal the run's. The dotted lines mark the trim
+curves are those that the CI run folders `spec/trim/CORNER` and `spec/trim/CORNER_sample_N`
+printed, and their box drifts equal the run's. The dotted lines mark the trim
 temperatures.
 
 ## Layout

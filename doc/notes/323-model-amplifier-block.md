@@ -23,3 +23,10 @@ the mean keeps is well under the 0.6 mV of `model_agreement`. The ripple that th
 for a raw offset is an estimate through the loop's crossover (`LOOP_HZ`, 100 kHz, the design's)
 and the filter: 0.043 mV p-p for 2 mV at tt (model/tb_bgr.sv). It is not compared with the
 transistors, whose ripple at the seeds chop measures.
+
+**One deck for every block.** The first cut solved every block in one deck, each operating point
+at a new temperature. At −40 °C it failed Newton, gmin and source stepping, and its transient op
+stopped with NaN on the array's nodes ("singular matrix" at an inner base node of `hbt_array`);
+without `rshunt` the level strings' unselected tree nodes floated and each point fell back to
+gmin stepping. Each block now has a deck of its own with `rshunt=1e14` as in the fixture, and the
+HBT and resistor decks sweep the temperature (`dc temp`), so every point starts from the last.
