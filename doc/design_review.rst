@@ -14,7 +14,7 @@ lost, and low where only a document or a method is wrong. A row that is still op
 key in ``signoff/pending``.
 
 The failing cases quote the reviews' hand estimates and trial runs. Unless a row names
-another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of 1d7b8aa
+another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of 3e683f9
 (CI), in which ``hbt_array``, ``core_res`` and ``amp_front`` are simulated from their
 extracted layout and every other block from its schematic. Three figures separated by
 slashes are tt, slow_cold and fast_hot, in that order. You can run any bench again at one

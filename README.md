@@ -32,7 +32,7 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the fresh-clone `.ci/run` of 1d7b8aa (**CI** = `signoff run signoff/bgr.toml`,
+Figures of the fresh-clone `.ci/run` of 3e683f9 (**CI** = `signoff run signoff/bgr.toml`,
 December 25): SIGNOFF OPEN with 37 of 39 rows met, every failure on `signoff/pending`, and the
 four planted faults caught. Wall and CPU time, by bench, are in [doc/ci-time.md](doc/ci-time.md).
 The commits after that run change documents only. The three drawn parts of the core

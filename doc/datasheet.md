@@ -117,7 +117,7 @@ inside both ranges.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the fresh-clone CI run of commit 1d7b8aa (`.ci/run`,
+Every figure in this section comes from the fresh-clone CI run of commit 3e683f9 (`.ci/run`,
 which runs `signoff run` on `signoff/bgr.toml` and `signoff/core.toml`). Its verdict is SIGNOFF
 OPEN for `bgr`, with every failure on `signoff/pending`, and SIGNOFF PASS for `core`. The column
 "from" says what was simulated:
@@ -199,8 +199,8 @@ each open row and for the parts not yet built, among them the clock generator's 
 ## Plots
 
 `make plots` runs `doc/plots.py` on the run folders of a sign-off run (by default
-`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 1d7b8aa. For a
-waveform it copies the run's expanded deck into `build/plots/`, adds a `wrdata` after the
+`build/signoff/bgr`), and the plots here were drawn from those of the CI run of 1d7b8aa, whose
+figures are those of 3e683f9. For a waveform it copies the run's expanded deck into `build/plots/`, adds a `wrdata` after the
 analysis, runs it again, and stops unless the rerun prints the run's own figures. The trim
 curves are the ones that each trim run prints (a run that printed none is replayed with the
 transistor tester, `benches/tester.py`, and checked against the run's measurements). Every
