@@ -200,11 +200,11 @@ each open row and for the parts not yet built, among them the clock generator's 
 
 `make plots` runs `doc/plots.py` on the run folders of a sign-off run (by default
 `build/signoff/bgr`), and the plots here were drawn from those of the CI run of 1d7b8aa, whose
-figures are those of 3e683f9. For a waveform it copies the run's expanded deck into `build/plots/`, adds a `wrdata` after the
-analysis, runs it again, and stops unless the rerun prints the run's own figures. The trim
-curves are the ones that each trim run prints (a run that printed none is replayed with the
-transistor tester, `benches/tester.py`, and checked against the run's measurements). Every
-plot is sch+ext.
+figures are those of 3e683f9. For a waveform it copies the run's expanded deck into
+`build/plots/`, adds a `wrdata` after the analysis, runs it again, and stops unless the rerun
+prints the run's own figures. The trim curves are the ones that each trim run prints (a run
+that printed none is replayed with the transistor tester, `benches/tester.py`, and checked
+against the run's measurements). Every plot is sch+ext.
 
 ![Supply rejection](plots/psrr.png)
 
