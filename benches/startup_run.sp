@@ -5,10 +5,10 @@
 .include fixture.sp
 xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 
-* ramp time, clock start and record end, for the control block
-* The record ends 80 us after the ramp or the clock's start: the slowest settling seen is 49.9 us
-* (slow_cold, 10 us ramp), and a start-up that is not inside its band for the record's last
-* 2 us reads 1 ms (failed), not a time.
+* ramp time, clock start and longest record, for the control block
+* A record runs at most 80 us past the ramp or the clock's start: the slowest settling seen is
+* 49.9 us (slow_cold, 10 us ramp), and a start-up that is not inside its band for the record's
+* last 2 us reads 1 ms (failed), not a time.
 .csparam tramp={tr}
 .csparam tclkabs={tclkd > 0 ? tr + tclkd : 0}
 .csparam tend={tr + tclkd + 80u}
@@ -16,7 +16,7 @@ xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 .control
 let fail = 0
 
-* solve both static phases from the hint, clk held at the phase's level
+* solve both static phases from the hint, clk held low
 foreach phase 0 1
   alterparam ph = $phase
   reset
@@ -29,6 +29,7 @@ foreach phase 0 1
   let reached = v(xdut.xcore.p2) gt v(vdd)/2
   let vstat = v(vref)
   let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000
+  echo "phase$phase = $&reached"
   echo "vstat$phase = $&vstat"
   echo "vdc$phase = $&vdc"
   if ( reached ne $phase | vdc < 20 )
@@ -48,14 +49,58 @@ alterparam chop = 1
 alterparam tclk = $&tclkabs
 reset
 save vref xdut.xcore.xsu.k
+
+* halt first 15 us after the ramp or the clock's start
+let tfirst = tramp + 15u
+if ( tclkabs > tramp )
+  let tfirst = tclkabs + 15u
+end
+stop when time > $&tfirst
 * Keep the fixture's reltol of 1e-4 here, because with 1e-3 the record stopped at xq1 in 6 of
 * 12 runs and moved vend in 3 others (doc/notes/316).
 tran 2n $&tend 0 10n uic
 let fail = $fails
 let vfin = ($vstat0 + $vstat1)/2
 let vst0 = $vstat0
-let tlast = time[length(time)-1]
-if ( tlast < tend - 1n )
+let tref = tramp
+if ( tclkabs > tramp )
+  let tref = tclkabs
+end
+
+* resume in 2 us pieces until the start-up is decided
+* The record ends once vref has stayed within 0.25 % of the final level, with the detector
+* released, for the last 15 us. A level that a pole of up to 29 us (the filter's is about 10 us)
+* was still heading for could not have kept vref in that band so long unless it lay inside the
+* 1 % band, and a core falling back raises k and pulls vref out at once (doc/notes/325). A
+* record that does not qualify runs to tend as before.
+let hold = 15u
+let tcheck = tref + hold
+let ended = 0
+while ended eq 0
+  let tlast = time[length(time)-1]
+  let far = abs(v(vref) - vfin) gt 0.0025*vfin
+  let tfar = vecmax(time*far)
+  if ( tfar < tref )
+    let tfar = tref
+  end
+  let trel = vecmax(time*(v(xdut.xcore.xsu.k) gt 1.0))
+  if ( tlast - tfar >= hold & tlast - trel >= hold )
+    let ended = 1
+  end
+  if ( tlast < tcheck | tlast > tend - 1n )
+    let ended = 1
+  end
+  if ( ended eq 0 )
+    let tcheck = tcheck + 2u
+    delete all
+    stop when time > $&tcheck
+    resume
+  end
+end
+
+* fail a record that stopped short of both its check and tend
+let tstop = time[length(time)-1]
+if ( tstop < tcheck & tstop < tend - 1n )
   let fail = 1
 end
 
@@ -63,10 +108,6 @@ end
 * vector arithmetic, since a meas that finds no crossing would void the run; the result is
 * late by at most one step (10 ns)
 let vr = v(vref)
-let tref = tramp
-if ( tclkabs > tramp )
-  let tref = tclkabs
-end
 let held = (time ge tramp) & (time lt tref)
 let clocked = time ge tref
 let out0 = abs(vr - vst0) gt 0.01*vst0
@@ -91,8 +132,8 @@ if ( tclkabs > tramp )
 end
 
 * require the record to end inside the band
-let tw = tend - 2u
-meas tran vend avg v(vref) from=$&tw to=$&tend
+let tw = tstop - 2u
+meas tran vend avg v(vref) from=$&tw to=$&tstop
 if ( abs(vend - vfin) > 0.01*vfin | fail > 0 )
   let tset = 1m
   let tset_held = 1m

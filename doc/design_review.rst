@@ -391,3 +391,90 @@ corner with ``make BENCH CORNER=slow_cold``.
        fresh clone.
      - This file, and ``make -n chop`` in a fresh clone. Every circuit, bench and script now
        opens with a title line only.
+
+Review of the clock divider
+---------------------------
+
+The divider, its sampler and the make-before-break latches of ``circuits/clkgen.sp`` were read
+and run by a reviewer with no part in them, on the first cut of this revision (NAND latches,
+the reset delay at l = 2 µm, the block bench starting from an operating point). The reviewer
+ran the block bench at tt, slow_cold, fast_hot and ss_3v0_105c; a scratch deck for the sampler's
+timing did not finish, so C3, C4 and C5 rest on reading. The dispositions below were then made,
+and their figures are from ``signoff sim`` runs of the block bench (schematic) at the three
+corners and five crossings (doc/notes/326).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Shown by
+   * - C1
+     - The overlap read 3.18 ns at ss, 3.0 V, 105 °C, over the 3 ns limit, and the rows run
+       at the three corners only. The overlap is a sum of gate delays and follows the corner.
+     - high
+     - The reset delay's inverters are l = 1.4 µm (were 2 µm), which centres the overlap
+       near 1.5 ns.
+     - Overlap 1.23 to 2.12 ns and gap 8.7 to 17.4 ns over the three corners and five
+       crossings (clkgen, doc/notes/326).
+   * - C2
+     - A short ``en`` low that leaves the core running never lets ``run`` read dead, so the
+       arm stays clear and the divider stays held in phase 0 until ``en`` falls again.
+     - medium
+     - None in this revision. The release rule (R22) needs a dead reading, so a restart
+       needs ``en`` low long enough for the core to die. The time has not been simulated.
+     - Open as ``en_short_low`` in ``signoff/pending``.
+   * - C3
+     - The bench never raises ``run`` near a sampling edge, so the sampler's metastability is
+       not run.
+     - low
+     - None. The first stage has at least 400 ns to resolve before the second samples it,
+       and a late resolution moves the first toggle by one clk period.
+     - Reading only.
+   * - C4
+     - A short dip of ``run`` while running clears the sampler at once and can cut a phase
+       short.
+     - low
+     - None. ``run`` falls only when the core dies, and the part then restarts.
+     - Reading only.
+   * - C5
+     - Gap and overlap are read at ``vdd``/2, not at the switches' thresholds.
+     - low
+     - None in this revision. The overlap at the thresholds is longer by part of the
+       drivers' edges (about 2 ns into 150 fF), and chop's residual rows hold the effect.
+     - ``offset_mismatch_corners`` and ``input_error_mismatch_corners`` (chop, seeds at
+       slow_cold and fast_hot).
+   * - C6
+     - The bench's rail check skipped most nodes and kept a failed measure's old value, the
+       hold check read ``p1`` and ``p2`` only, and the block's current had no row.
+     - medium
+     - The rail check presets each value to mid-rail and reads 32 nodes, the hold check
+       reads every phase output, and ``clkgen_current`` holds 5 µA.
+     - ``enable_phase`` and ``clkgen_current`` met at every corner (clkgen).
+   * - C7
+     - The bench started from an operating point with ``en`` low, not from a supply ramp.
+     - low
+     - The bench ramps the supply from 0 V with ``uic`` (the operating point failed at
+       ss_3v6_m40c once the bench was changed to the final latches).
+     - clkgen runs at every corner and crossing.
+   * - C8
+     - Chopped records started from the phase-0 hint, whose divider is held, so the chopper
+       stayed in phase 0 for 2.25 µs and no bench checked that a record chops.
+     - medium
+     - Chopped records take the clock generator's nodes from the phase-1 hint (hold
+       released). chop and enable fail a record in which ``p2`` does not rise eight and ten
+       times in their windows.
+     - Lag corrections of chop records (doc/notes/326).
+   * - C9
+     - None: with ``en`` low only the input NAND's clk gate moves.
+     - none
+     - —
+     - ``clkgen_power_down`` met at every corner.
+   * - C10
+     - An inverter subcircuit was defined and not used.
+     - low
+     - Removed.
+     - ``circuits/clkgen.sp``.

@@ -373,7 +373,9 @@ def plot_trim(sweeps, out):
 
 def reruns_for(runs, scratch):
     after_tran = r"^tran\s"
-    jobs = [Rerun(runs, scratch, "startup", "tt_tramp_10u", after_tran,
+    # write the start-up waveform after the record's last piece
+    after_record = r"^let tstop\s"
+    jobs = [Rerun(runs, scratch, "startup", "tt_tramp_10u", after_record,
                   ["wrdata WAVE v(vref) v(vdd)"], save=("vdd",), figures=("tsettle_us", "vend_v", "vstat0", "vstat1")),
             Rerun(runs, scratch, "chop", "tt", after_tran,
                   ["wrdata WAVE v(vref) v(xdut.xcore.tap)"], figures=("ripple_mv", "vref"))]

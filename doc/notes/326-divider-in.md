@@ -1,0 +1,93 @@
+# 326: the divide-by-two in the whole circuit
+
+**Seen.** The first cut of the divider (doc/notes/308, 312) made whole-circuit records stop with
+a NaN at its toggling edge, so `clkgen` kept each chopper phase as long as clk's high or low
+time, and the offset rows held only with a 50.0 % clock (design review R2).
+
+**Design.** `circuits/clkgen.sp` now has, behind the en-gated input NAND:
+
+- an arm stage that is cleared while `en` is low and set once `run` reads dead, so the stale
+  "alive" of the detector's first 250 ns after `en` rises cannot release the divider (R22);
+- a two-stage sampler on the falling edges of the gated clock, whose four set-only stages are
+  cleared at once by `run` AND arm falling, and whose last stage releases the hold at the second
+  falling edge after both are high (R12, R21, R22). The second stage of each pair takes
+  `gd = NOT g`, which rises only after `g` has fallen, so no pair passes a set on one edge;
+- a master-slave divider of cross-coupled AOI gates that toggles on the rising edge of the gated
+  clock, so each chopper phase lasts one whole clk period whatever clk's duty (R2), and that the
+  hold forces to phase 0 at once;
+- the NOR non-overlap latch with its delay chains as before, and an SR latch per make-before-
+  break phase: `p2m` is set as side 2's last delay inverter falls and reset through two
+  inverters (l = 1.4 µm) once `p1` is high, so the overlap is set by a few gate delays and not
+  by the gap (R25).
+
+Every sampler, divider and latch gate has l = 2 µm (1.4 µm in the reset delay) and a 2 fF wire
+estimate on its output, which gives edges of about 1 ns. The block bench starts from a supply
+ramp with `en` low and `uic`, as note 308 found necessary.
+
+**Three things that had to change on the way.**
+
+1. With a weak `g` inverter, the slave's load on `g` changed with the divider's state and moved
+   `g`'s edge by 0.76 ns between the two toggles: phase 1 lasted 2.3 ns longer than phase 0
+   (0.115 % of the period). A strong `g` driver (2 µm / 1 µm, l = 0.45 µm) leaves 0.04 ns and
+   0.006 % (tt).
+2. Newton from the hint ended in a NaN on every node at fast_hot, 60 °C, phase 1, and the
+   transient op after it and alone failed as well. The hint then held the nodes between series
+   transistors of the new gates, which only leakage sets while the stack is off. Without them
+   (`STACKED` in `benches/tester.py`, left out of every hint and chopped start) Newton converged
+   from the same hint. `make hint` now also tries the transient op alone where Newton and the
+   transient op after it both fail (ff_wcs, slow_cold_60c and ss_3v0_105c take it).
+3. The first cut of this divider (NAND latches, 250 MOS devices in `clkgen`) made a chopped
+   record of the whole circuit 1.6× slower than with the old `clkgen` (42 devices), because
+   every device is evaluated at every step. Set-only sampler stages and AOI latches bring the
+   block to 156 devices, and the whole bgr from 327 to 441.
+
+**Whole circuit.** Three 40 µs power-up records with clk running from the start (KLU,
+trapezoidal, steps of at most 10 ns, reltol 1e-4, `uic`) ran to their end at tt, slow_cold and
+fast_hot, and the divider toggled every microsecond from the third rising clk edge after `run`
+read alive. The recipe of `benches/fixture.sp` is therefore unchanged, and no side-by-side runs
+of another recipe were needed. The 40 power-up transients of `make hint` (phase 1 from three
+clk pulses 30 µs into the record) and every whole-circuit bench at tt ran to their end with the
+divider in.
+
+**Block bench.** `clkgen` at 50 % duty and `clkgen_at` at 40 and 60 %:
+
+| point | gap (ns) | overlap, least (ns) | overlap, most (ns) | phase 0 − phase 1 (% of 2 µs) | current (µA) | en low (nA) |
+|---|---|---|---|---|---|---|
+| tt | 11.51 | 1.32 | 1.46 | 0.0055 | 2.62 | 0.17 |
+| slow_cold | 10.59 | 1.42 | 1.58 | 0.0074 | 2.09 | 0.05 |
+| fast_hot | 12.86 | 1.27 | 1.38 | 0.0063 | 3.30 | 1.19 |
+| ss_3v0_105c | 17.43 | 1.91 | 2.12 | 0.0048 | 2.22 | 0.08 |
+| ss_3v6_m40c | 8.71 | 1.23 | 1.37 | 0.0007 | 2.79 | 0.06 |
+
+These are schematic runs of `signoff sim` (the crossings through `benches/crossings.toml`). At
+the other three crossings the overlap read 1.31 to 1.63 ns and the gap 10.5 to 15.5 ns
+(ff_3v0_105c, ss_bcs, ff_wcs), with `en_ok = 1`.
+`en` raised with clk low, with clk high and 20 ns before a rising edge, and dropped in phase 1
+at both clk levels, gave the first divider edge at the expected rising edge and no sampler or
+divider node between the rails at every point (`en_ok = 1`).
+
+**Chopped records start released.** The phase-0 hint holds the divider, so a chopped record
+started from it stayed in phase 0 for 2.25 µs before its first toggle. At ten tt seeds the
+filter lag that chop then took out of its window was 0.28 to 0.77 mV (the correction's own error
+is 4 to 6 % of that). Chopped records of chop, chop_at and the trim tester therefore take the
+clock generator's nodes from static phase 1, whose hold is released, and chop from the first
+rising clk edge. chop and enable also fail a record in which `p2` does not rise eight or ten
+times in their windows, so a divider left in its hold gives no figure.
+
+**The trim tester's window.** The tester's chopped records settle 4 µs before their 4 µs window
+(were 8 µs). One run of each corner (tt, slow_cold, fast_hot, drawn parts extracted) measured
+both windows in the same records: the two read within 0.006 mV of each other at −40, 20, 60 and
+105 °C, against the 0.3 mV of `dc_agreement` (largest at slow_cold, 105 °C: +0.084 and
++0.090 mV).
+
+**Cascodes grown fourfold: tried and undone.** Ten tt seeds at 500 kHz (started from the held
+phase 0) read a residual offset of −12.4 to +31.2 µV, 44 µV at 3σ, so the folded cascode's NMOS
+and PMOS cascodes were grown fourfold (48u × 12u and 64u × 8u, W/L kept). The residual rose
+instead: 11.0 µV at tt without mismatch (was 3.5), seed 3 48.4 µV (was 31.2), seed 4 19.5 (was
+15.0), the ripple without mismatch 0.017 mV (was 0.0008). In the trim tester at slow_cold the
+tap dipped by 6 mV within 3.3 µs of a chopped record's start, and the record read 0.55 to
+0.97 mV below the static mean. The same deck with the earlier cascodes and the same start read
++0.02 mV. Each chopper edge swaps the cascodes' sources, and the charge moved then grows with
+their capacitance (four times larger), which outweighs the halved mismatch (doc/notes/204 saw
+the per-millivolt effect rise with area). The cascodes are back at 24u × 6u and 32u × 4u, and
+`input_error_mismatch` stands on `signoff/pending` with this attempt.
