@@ -6,14 +6,14 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := hbt_array core_res amp_front
-BENCHES := chop chop_at trim model startup startup_held psrr loop noise clkgen clkgen_at vbe slope_tree enable det
+BENCHES := chop chop_at trim model startup startup_held psrr loop noise clkgen vbe slope_tree enable det
 CROSSINGS     := ff_3v0_105c ss_3v6_m40c ss_3v0_105c ss_bcs ff_wcs
 CROSSED       := vbe core_res amp_front slope_tree clkgen psrr loop
 RECORDS       := chop startup_held
 RECORD_CROSSINGS := ss_3v6_m40c ff_3v0_105c
 CROSSINGS_OUT ?= build/crossings
 
-.PHONY: help test layout rules signoff hint crossings model-records model-params model-ripple plots $(BENCHES)
+.PHONY: help test layout rules signoff hint crossings model-records model-params plots $(BENCHES)
 
 help:
 	@echo "make chop            whole reference, chopped, at CORNER (default tt): the main job"
@@ -25,7 +25,6 @@ help:
 	@echo "make crossings       each block's shortest bench at the corner crossings, then doc/crossings.md"
 	@echo "make model-records   the model bench at CORNER, then the model's code maps, temperature and supply records"
 	@echo "make model-params    the model bench at tt, then its parameters into model/tt/ for the testbench"
-	@echo "make model-ripple    the model's ripple parameter, model/tt/bgr_ripple.svh, from a finished sign-off run's chop records"
 	@echo "make plots           the datasheet's plots, doc/plots/*.png, from a finished sign-off run (PLOT_RUNS=build/signoff/bgr)"
 	@echo "make BENCH [CORNER=slow_cold] [AT=tramp=200u] [SAMPLES=6]   one bench: $(BENCHES)"
 
@@ -109,10 +108,6 @@ model-records: layout
 model-params: layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model/tt/bench
 	cp $$(find build/model/tt/bench -name bgr_params.svh | head -n 1) model/tt/bgr_params.svh
-
-# fit the model's ripple parameter to the chop records of a finished sign-off run
-model-ripple:
-	python3 model/ripple.py $(PLOT_RUNS)/spec/chop model/tt/bgr_params.svh
 
 # draw the datasheet's plots from a finished sign-off run
 # matplotlib is installed here only, so that CI's tests need no plotting package.

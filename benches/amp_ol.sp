@@ -12,10 +12,7 @@ ren ens en 1k
 * clk: held low (static phase 0) or, with chop=1, 1 MHz with 5 ns edges
 vclk clks 0 PULSE(0 {chop*vdd} {tper/4} {tedge} {tedge} {tper/2-tedge} {tper})
 rclk clks clk 1k
-* run: the detector reads dead for the first microsecond, then alive, so the divider runs
-vrun runs 0 pwl(0 0 1u 0 1.01u {vdd})
-rrun runs run 1k
-xclk clk en run p1 p1b p2 p2b p1m p1mb p2m p2mb vdd 0 clkgen
+xclk clk en p1 p1b p2 p2b p1m p1mb p2m p2mb vdd 0 clkgen
 xbias en pbias pcas vcp nbias ncas vdd 0 bias
 xa inp inn vg en p1 p1b p2 p2b p1m p1mb p2m p2mb pbias pcas nbias ncas vdd 0 amp
 * load: the mirror's gates; its drains at their operating voltages

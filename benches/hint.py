@@ -11,7 +11,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from tester import CLOCKED, DRIVEN, STACKED, read_raw  # noqa: E402
+from tester import CLOCKED, DRIVEN, read_raw  # noqa: E402
 
 OUTPUT = ROOT / "benches" / "hint.sp"
 INCLUDE = ".include hint.sp"
@@ -24,7 +24,6 @@ DRAWN = ("xdut.xcore.xq.", "xdut.xcore.xr.", "xdut.xcore.xamp.xfr.")
 TRIM_TEMPS = (20, 60)  # where the trim tester's sweeps start
 SLOPES = (8, 0, 15)    # mid code first, then the end codes of chop_at, at the locked corners only
 OVERRIDE_V = 1e-3      # end codes' nodes further than this from the mid code's
-PULSES_AT = "30u"      # phase 1: three clk pulses release the divider's hold and toggle it once
 MODEL_FILES = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
                ("cornerRES.lib", "res_{res}"), ("cornerCAP.lib", "cap_{cap}"),
                ("cornerHBT.lib", "hbt_{hbt}"), ("cornerDIO.lib", "dio_{process}"))
@@ -81,7 +80,7 @@ def deck(point, phase, slope, folder):
     lines = [f"hint: power-up of bgr at {point['name']}, phase {phase}, slope code {slope}", *header(point),
              *(f".include {path}" for path in cells), fixture,
              "xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr",
-             f".param vs0=0 ph={phase} tpul={PULSES_AT if phase else 1}",
+             f".param vs0=0 ph={phase}",
              ".param " + " ".join(f"{name}={bit}" for name, bit in slope_bits(slope).items()),
              ".control", "set num_threads=1", "set filetype=ascii",
              "tran 10n 100u 99.9u 10n uic", "write hint.raw", ".endc", ".end"]
@@ -155,24 +154,21 @@ def newton_fails(point, phase, newton=True):
     if not hint_line.startswith(f"hint: {point['name']},"):
         raise RuntimeError(f"{where}: the fixture took another hint ({hint_line or 'none printed'})")
     vdc = re.search(r"^vdc_mv = ([-+0-9.eE]+)", log, re.M)
-    failed = "Transient op started" in log
     if run.returncode != 0 or re.search(r"^Error", log, re.M) or not vdc or float(vdc[1]) < 20:
-        if newton and failed:
-            print(f"hint: {where}: Newton failed, and the transient op from its last iterate", flush=True)
-            return True
         raise RuntimeError(f"{where}: no operating point from the hint, see {folder / 'run.log'}")
+    failed = "Transient op started" in log
     print(f"hint: {where}: Newton {'failed' if failed else 'converged'}" if newton else
           f"hint: {where}: transient op alone converged", flush=True)
     return failed
 
 
 def hinted(name):
-    return not DRIVEN.match(name) and not STACKED.match(name) and not name.startswith(DRAWN)
+    return not DRIVEN.match(name) and not name.startswith(DRAWN)
 
 
 def averaged(name):
     """Nodes that a chopped record starts at the mean of the two static phases: the analog
-    nodes inside the macro and vref; the pins and the clock generator take static phase 1's."""
+    nodes inside the macro and vref; the pins and the clock generator stay at phase 0."""
     return hinted(name) and not CLOCKED.match(name) and ("." in name or name == "vref")
 
 
@@ -332,8 +328,7 @@ def main(argv):
     checks = [(point, phase) for point in table for phase in (0, 1)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         failed = list(pool.map(lambda check: newton_fails(*check), checks))
-    missed = {point["name"] for (point, _), fail in zip(checks, failed) if fail}
-    tried = [(point, phase) for point, phase in checks if point["name"] in missed]
+    tried = [check for check, fail in zip(checks, failed) if fail]
     alone = {}
     for point, phase in tried:
         try:

@@ -257,11 +257,7 @@ class Model:
     def __init__(self, folder, params_dir):
         self.folder = pathlib.Path(folder).resolve()
         self.binary = self.folder / "model.vvp"
-        # take the ripple parameter, which comes from the chop records (model/ripple.py)
-        ripple = ROOT / "model" / "tt" / "bgr_ripple.svh"
-        (self.folder / ripple.name).write_text(ripple.read_text())
-        done = subprocess.run(["iverilog", "-g2012", "-I", str(pathlib.Path(params_dir).resolve()),
-                               "-I", str(self.folder), "-o", str(self.binary),
+        done = subprocess.run(["iverilog", "-g2012", "-I", str(pathlib.Path(params_dir).resolve()), "-o", str(self.binary),
                                str(ROOT / "model" / "bgr.sv"), str(ROOT / "benches" / "model_points.sv")],
                               capture_output=True, text=True)
         if done.returncode != 0:

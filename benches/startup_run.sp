@@ -16,7 +16,7 @@ xdut vdd 0 en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref bgr
 .control
 let fail = 0
 
-* solve both static phases from the hint, clk held low
+* solve both static phases from the hint, clk held at the phase's level
 foreach phase 0 1
   alterparam ph = $phase
   reset
@@ -29,7 +29,6 @@ foreach phase 0 1
   let reached = v(xdut.xcore.p2) gt v(vdd)/2
   let vstat = v(vref)
   let vdc = (v(xdut.xcore.d) - v(xdut.xcore.qb))*1000
-  echo "phase$phase = $&reached"
   echo "vstat$phase = $&vstat"
   echo "vdc$phase = $&vdc"
   if ( reached ne $phase | vdc < 20 )

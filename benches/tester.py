@@ -18,13 +18,8 @@ SEEDS_TRIED = 3       # nearest solved codes tried as a sweep's start, before it
 # leaves them out; the tester's seeds held them, and Newton from an exact seed failed)
 DRIVEN = re.compile(r"(patc|pat1|enp|ens|clks|vsups|[ls]\ds)$")
 
-# clk and the clock generator, taken from static phase 1 in a chopped record's start
+# clk and the clock generator, left at phase 0 in a chopped record's start
 CLOCKED = re.compile(r"^(clk|xdut\.xcore\.(p[12]m?b?|xclk\..+))$")
-
-# nodes between series transistors of the clock generator's gates
-# Only leakage sets them while the stack is off; given as .nodeset, they made Newton end in a
-# NaN at fast_hot, 60 C (doc/notes/326), so no hint or start holds them.
-STACKED = re.compile(r"^xdut\.xcore\.xclk\.((x[^.]+\.)+([np][0-9]|ni|pi)|ni|na1|nb1)$")
 
 
 def array_hbts(netlist_text):
@@ -125,16 +120,14 @@ def filter_settled(vref_mean, tap_mean, r_th, r_f):
 
 def mean_start(phase0, phase1):
     """A chopped record's start: every node at the mean of the two static phases, the clock
-    generator's (CLOCKED) at phase 1. From the clock generator's nodes averaged too, Newton
-    failed once at slow_cold seed 1. Phase 1 has the divider's hold released, so the record
-    chops from the first rising clk edge; from phase 0 the hold kept the chopper in phase 0
-    for 2.25 us and left up to 0.8 mV of filter lag in the window (doc/notes/326)."""
+    generator's (CLOCKED) at phase 0. From the clock generator's nodes averaged too, Newton
+    failed once at slow_cold seed 1."""
     if set(phase0) != set(phase1):
         raise ValueError(f"the phases hold different nodes: {sorted(set(phase0) ^ set(phase1))[:3]}")
     for volts in (*phase0.values(), *phase1.values()):
         if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
             raise ValueError(f"{volts!r} is not a finite voltage")
-    return {node: phase1[node] if CLOCKED.match(node) else (phase0[node] + phase1[node]) / 2 for node in phase0}
+    return {node: phase0[node] if CLOCKED.match(node) else (phase0[node] + phase1[node]) / 2 for node in phase0}
 
 
 def start_temp(home, trim_temps):
@@ -272,7 +265,7 @@ class SpiceTester:
         held = [".param hint=0"] if nodes else []
         for card in cards if nodes else ():
             held += [card, *(f"+ v({node})={volts:.10g}" for node, volts in sorted(nodes.items())
-                             if not DRIVEN.match(node) and not STACKED.match(node))]
+                             if not DRIVEN.match(node))]
         deck.write_text("\n".join(self.body + held + [".end", ""]))
         self.command(f"source {deck}")
         self.params = {}  # a new circuit, at the fixture's default parameters
@@ -449,14 +442,13 @@ class SpiceTester:
 
     # ------------------------------------------------------------------ chopped transients
 
-    def chopped(self, temp_c, level, slope, settle=4e-6, window=4e-6, design=None):
+    def chopped(self, temp_c, level, slope, settle=8e-6, window=4e-6, design=None):
         """The chopped output's settled level, volts, as (vchop, vmean, vref_mean, lag).
 
         The record starts from the mean of this code's two static solutions (mean_start), settles
         for `settle` and averages vref and the tap over `window`, two whole chopping periods. The
         filter's lag is taken out rather than waited for (filter_settled, doc/notes/106), and
-        `lag` is that correction. A window from 4 us read within 0.006 mV of one from 8 us at tt,
-        slow_cold and fast_hot (doc/notes/326)."""
+        `lag` is that correction."""
         if design is None:
             from trim import design
         v0, v1 = self.static_phases(temp_c, level, slope)

@@ -2,7 +2,7 @@
 .subckt bgr_core vdd vss en clk lvl5 lvl4 lvl3 lvl2 lvl1 lvl0 slp3 slp2 slp1 slp0 vref vga vg
 
 * chopper clocks
-xclk clk en run p1 p1b p2 p2b p1m p1mb p2m p2mb vdd vss clkgen
+xclk clk en p1 p1b p2 p2b p1m p1mb p2m p2mb vdd vss clkgen
 
 * bias currents and cascode gates
 xbias en pbias pcas vcp nbias ncas vdd vss bias

@@ -6,7 +6,7 @@ module bgr #(
   parameter real STEP_NS = 10.0,   // update interval of the output filter
   parameter real C_LOAD = 2e-12,   // capacitance on vref
   parameter real VOS_RAW = 0.0,    // amplifier's raw input offset, volts (a mismatch draw)
-  parameter real LOOP_HZ = 0.0      // tap's bandwidth for the ripple; 0 takes the fit to the chop records
+  parameter real LOOP_HZ = 100e3   // loop crossover, the design's 50-150 kHz
 ) (
   input  real        vdd,          // supply, volts
   input  real        temp,         // junction temperature, degrees C
@@ -30,12 +30,9 @@ module bgr #(
   real vbe_g, vbe_r, vbe_eta, vbe_nf, vbe_i, vbe_t;
   real vdd_ref, mirror_vdd, mismatch_vdd;
   real r_filter, c_filter, r_thevenin;
-  real ripple_loop_hz, loop_hz;
 
   initial begin
 `include "bgr_params.svh"
-`include "bgr_ripple.svh"
-    loop_hz = LOOP_HZ > 0.0 ? LOOP_HZ : ripple_loop_hz;
   end
 
   // quadratic fit of row k at temperature t
@@ -86,17 +83,9 @@ module bgr #(
     v_mean = (v_phase(t, v_dd, level, slope, VOS_RAW) + v_phase(t, v_dd, level, slope, -VOS_RAW)) / 2.0;
   endfunction
 
-  // divide clk by two
-  // The hold keeps phase 0 while en is low and is released at the second falling clk edge
-  // after en rose; each rising clk edge then toggles the chopper phase.
-  logic phase = 1'b0;
-  logic [1:0] released = 2'b00;
-  always @(negedge clk or negedge en)
-    if (!en) released <= 2'b00;
-    else released <= {released[0], 1'b1};
-  always @(posedge clk or negedge en)
-    if (!en) phase <= 1'b0;
-    else if (released[1]) phase <= ~phase;
+  // chopper phase copies clk while enabled, phase 0 while en is low
+  logic phase;
+  always_comb phase = en & clk;
 
   // follow the phase's level at the loop's bandwidth, then filter through R_f and the tap's
   // source resistance; decay to 0 V when en falls
@@ -107,7 +96,7 @@ module bgr #(
   end
   always #(STEP_NS) begin
     target = en ? v_phase(temp, vdd, lvl, slp, phase ? -VOS_RAW : VOS_RAW) : 0.0;
-    tap = tap + (target - tap) * (1.0 - $exp(-STEP_NS * 1e-9 * 2.0 * 3.141592653589793 * loop_hz));
+    tap = tap + (target - tap) * (1.0 - $exp(-STEP_NS * 1e-9 * 2.0 * 3.141592653589793 * LOOP_HZ));
     tau = (r_filter + r_thevenin) * (c_filter + C_LOAD);
     vref = vref + (tap - vref) * (1.0 - $exp(-STEP_NS * 1e-9 / tau));
   end

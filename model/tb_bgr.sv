@@ -9,10 +9,6 @@ module tb_bgr;
   logic [3:0] slp = 4'd8;
   integer failures = 0;
   real high, low, settled;
-  integer toggles = 0;
-
-  // count chopper phase changes
-  always @(dut.phase) toggles++;
 
   bgr dut (.vdd(vdd), .temp(temp), .en(en), .clk(clk), .lvl(lvl), .slp(slp), .vref(vref));
   bgr #(.VOS_RAW(2e-3)) chopped (.vdd(vdd), .temp(temp), .en(en), .clk(clk), .lvl(lvl), .slp(slp),
@@ -38,7 +34,6 @@ module tb_bgr;
     $display("tb_bgr: en low from time zero");
     #20000;
     check(vref == 0.0 && vref_chop == 0.0, "vref at 0 V with en low");
-    check(dut.phase == 1'b0 && toggles == 0, "held in phase 0 with en low");
 
     // enable and settle
     $display("tb_bgr: en rises");
@@ -48,17 +43,15 @@ module tb_bgr;
     check(settled > 0.59 && settled < 0.61, "untrimmed output within 10 mV of 0.600 V");
     check(vref > 0.99 * settled && vref < 1.01 * settled, "within 1 % of final 100 us after en");
 
-    // ripple of a 2 mV raw offset over one chopping period, two clk periods
+    // ripple of a 2 mV raw offset over two clock periods
     high = vref_chop;
     low = vref_chop;
-    toggles = 0;
     repeat (200) begin
       #10;
       if (vref_chop > high) high = vref_chop;
       if (vref_chop < low) low = vref_chop;
     end
     $display("tb_bgr: ripple %.4f mV p-p with a 2 mV raw offset", (high - low) * 1e3);
-    check(toggles == 2, "chopper phase toggles once a clk period");
     check(high - low > 1e-6 && high - low < 1e-3, "ripple between 1 uV and 1 mV");
     check(vref - low > -1e-4 && high - vref > -1e-4, "chopped output centred on the mean");
 

@@ -144,13 +144,3 @@ def test_newton_flag_follows_the_points_named():
     assert lines[best + 1] == ".csparam newton=0"
     assert lines.count(".csparam newton=0") == 1
     assert lines.count(".csparam newton=1") == len(TABLE) - 1
-
-
-def test_gate_stack_nodes_hold_no_hint():
-    stacked = ["xdut.xcore.xclk.xm1.xs.n1", "xdut.xcore.xclk.xq.p1", "xdut.xcore.xclk.xqn.n0", "xdut.xcore.xclk.xdead.pi",
-               "xdut.xcore.xclk.xokn.ni", "xdut.xcore.xclk.ni", "xdut.xcore.xclk.na1", "xdut.xcore.xclk.nb1"]
-    kept = ["xdut.xcore.xclk.n1", "xdut.xcore.xclk.n2", "xdut.xcore.xclk.q", "xdut.xcore.xclk.xm1.sn",
-            "xdut.xcore.xclk.rel", "xdut.xcore.xclk.xm1.y", "xdut.xcore.xclk.p1d", "xdut.xcore.n1", "xdut.xcore.xamp.ni"]
-    assert [name for name in stacked if hint.hinted(name)] == []
-    assert [name for name in kept if not hint.hinted(name)] == []
-    assert hint.initial({name: 1.0 for name in stacked}) == []

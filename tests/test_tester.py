@@ -211,11 +211,11 @@ PHASE1 = {"vref": 0.6030, "xdut.xcore.tap": 0.6240, "xdut.xcore.xamp.ra": 0.7760
 def test_mean_start_averages_the_analog_nodes_only():
     start = mean_start(PHASE0, PHASE1)
     assert start == pytest.approx({"vref": 0.5990, "xdut.xcore.tap": 0.6020, "xdut.xcore.xamp.ra": 0.7730,
-                                   "clk": 3.0, "xdut.xcore.p1": 0.0, "xdut.xcore.p2": 3.0,
-                                   "xdut.xcore.xclk.n1": 0.0}, abs=1e-12)
-    # the clock generator follows the second argument (phase 1), the analog nodes do not care
+                                   "clk": 0.0, "xdut.xcore.p1": 3.0, "xdut.xcore.p2": 0.0,
+                                   "xdut.xcore.xclk.n1": 3.0}, abs=1e-12)
+    # the clock generator follows the first argument, the analog nodes do not care
     swapped = mean_start(PHASE1, PHASE0)
-    assert swapped["clk"] == 0.0 and swapped["xdut.xcore.p1"] == 3.0
+    assert swapped["clk"] == 3.0 and swapped["xdut.xcore.p1"] == 0.0
     assert swapped["xdut.xcore.tap"] == pytest.approx(start["xdut.xcore.tap"], abs=1e-12)
 
 

@@ -8,9 +8,9 @@ transceiver. It runs from one supply of 3.0 to 3.6 V at junction temperatures fr
 The core is a current-mode (Banba) bandgap. Two diode-connected npn13G2 branches in a 1:8
 emitter ratio are each shunted by an rppd resistor, so no HBT carries a collector-emitter
 voltage. A two-stage Miller amplifier with an sg13_hv PMOS input pair forces the two branch
-nodes equal, and choppers at its input and output cancel its offset. The clock generator divides
-your `clk` by two and turns it into two non-overlapping phases for the input chopper and two
-make-before-break phases for the output and load choppers. Cascoded PMOS mirrors copy the core current into an
+nodes equal, and choppers at its input and output cancel its offset. The clock generator turns
+your `clk` into two non-overlapping phases for the input chopper and two make-before-break
+phases for the output and load choppers. Cascoded PMOS mirrors copy the core current into an
 output resistor whose taps give a 6-bit level trim. Switched taps of the PTAT resistor give a
 4-bit slope trim. An rppd and cap_cmim low-pass removes the chopping ripple before `vref`, and a
 current-injection start-up brings the core up and lets go once the 8× branch conducts.
@@ -24,7 +24,7 @@ Pins of the top cell `bgr`, in port order:
 | `vdd` | supply | 3.0 to 3.6 V | the one supply |
 | `vss` | supply | 0 V | ground and substrate |
 | `en` | input | CMOS, 0 or `vdd` | high runs the reference, low turns every current off |
-| `clk` | input | CMOS, 0 or `vdd`, 1 MHz | chopping clock, divided by two inside |
+| `clk` | input | CMOS, 0 or `vdd`, 1 MHz | chopping clock |
 | `lvl5` … `lvl0` | input | CMOS, static | level trim code, `lvl5` the MSB, 0.5 mV a step, mid code 32 |
 | `slp3` … `slp0` | input | CMOS, static | slope trim code, `slp3` the MSB, mid code 8 |
 | `vref` | output | 0.600 V | through the output filter, about 0.93 MΩ source resistance |
@@ -41,7 +41,7 @@ resistance (1 nA gives 0.93 mV).
 | supply `vdd` | 3.0 | 3.3 | 3.6 | V |
 | junction temperature | −40 | 27 | 105 | °C |
 | `clk` frequency | | 1 | | MHz |
-| `clk` duty cycle | 40 | 50 | 60 | % |
+| `clk` duty cycle | 49.9 | 50 | 50.1 | % |
 | `clk` rise and fall time | | | 5 | ns |
 | capacitance on `vref` | | 2 | | pF |
 
@@ -50,38 +50,27 @@ cap_cmim and HBT at wcs) and fast_hot (ff MOS, 3.6 V, 105 °C, the passives and 
 
 ## Clock and enable
 
-Drive `clk` with a 1 MHz square wave of any duty cycle from 40 to 60 %, which may also run
-while `en` is low. The clock generator divides it by two: each rising `clk` edge toggles the
-chopper, so each chopper phase lasts one whole `clk` period (1 µs) and the chopping frequency is
-500 kHz. The two phases then differ by 0.001 to 0.011 % of the 2 µs chopping period at 40, 50
-and 60 % duty, against the residual-offset budget's 0.2 % (`clkgen` and `clkgen_at` benches).
-The input chopper's phases keep a gap of at least 8.7 ns, and the output and load choppers'
-make-before-break overlap lies between 1.23 and 2.12 ns, at the three corners and the five
-crossings of doc/notes/326.
-
-`en` gates the clock at its input, so with `en` low no node of the clock generator moves and the
-macro draws nanoamperes with `clk` running. After `en` rises, the divider is held in phase 0
-until the start-up detector has read the core dead once and then alive, and is released at the
-second falling `clk` edge after that. The first toggle comes at the next rising edge, so
-chopping starts a few microseconds after the core. This holds for `en` raised with `clk` low,
-with `clk` high and 20 ns before a rising edge (`clkgen` bench at every corner, and the
-`enable` record of the whole circuit). When `en` falls, the divider returns to phase 0 at once.
-
-A restart needs `en` low long enough for the core to die, because the release waits for the
-detector's dead reading. A short `en` low pulse that leaves the core running leaves the divider
-held until `en` falls again. This time has not been simulated in this revision, so hold `en` low
-for the full power-down when you restart the macro.
+Drive `clk` with a 1 MHz square wave, which may also run while `en` is low. In this revision the
+clock generator has no divider, so each chopper phase lasts exactly as long as `clk` stays low
+(phase 0) or high (phase 1). A difference between the two phase durations leaves that share of
+the amplifier's raw offset at its input. The residual-offset budget allows the phases to differ
+by 0.2 % of the period, which is why the duty cycle must be 50 ± 0.1 % (±1 ns at 1 MHz) with
+edges of 5 ns or faster. The clock generator adds 0.04 % (tt), 0.00 % (slow_cold) and 0.08 %
+(fast_hot) of its own, and keeps a gap of at least 9.9 ns between the input chopper's phases
+(`clkgen` bench, CI run). Every figure below was simulated with a 50.0 % clock, so the effect of
+another duty cycle has not been simulated in this revision.
 
 If you stop `clk`, the chopper stays in the phase that it stopped in, and `vref` moves to that
 static phase's level. The two static levels lie on either side of the chopped level, each off by
-the amplifier's raw offset times about 4.5. The accuracy figures therefore hold only with `clk`
-running. Static phase 0 is `clk` held low after `en` rises, and static phase 1 is `clk` held low
-after the divider has been released and toggled once.
+the amplifier's raw offset times about 4.5. At the ten tt samples of the CI run they lie 0.6 to
+31.4 mV apart (`chop` bench, sch+ext). The accuracy figures therefore hold only with `clk`
+running. Static phase 0 is `clk` held low after `en` rises, and static phase 1 is `clk` held
+high.
 
 Raise `en` with the supply or any time after it. The start-up injects current into the core
 until its detector sees the 8× branch conducting, then lets go and re-arms only if the core
 dies. The clock may start later than the supply. In that case `vref` settles to static phase 0
-and moves to the chopped level within 1 % once `clk` runs. With `en` low every current
+and moves to the chopped level within 1 % at the first `clk` edge. With `en` low every current
 is off, and the clock generator is held in phase 0. `vref` has no pull-down, so it then decays
 through the filter and the level tap.
 
@@ -285,20 +274,15 @@ figure taken from block simulations at one corner:
 | `i_q2` | I_Q2 R1(s) = ΔV_BE + V_os | `core_res`, R(t_s → qb) at the core's node voltages |
 | `i_b`, `i_q1` | I_B = I_Q2 + (V_BE1 + V_os + I_Q2 R(d → t_s)) / R2b, I_Q1 + V_BE1 / R2a = (1 + ε) I_B | `core_res`; `mirror` with `bias`, I_A / I_B at the core's drains |
 | `v_phase` | V_ref = m I_A (R_base + L R_step) | `mirror`, m = I_out / I_A at two supplies; `level_dac` at codes 0 and 63 |
-| `vref` | one pole at `loop_hz`, then (R_f + R_th)(C_f + C_LOAD) | `out_filter`, `level_dac`'s tap resistance; `loop_hz` from the chop records |
+| `vref` | one pole at `LOOP_HZ`, then (R_f + R_th)(C_f + C_LOAD) | `out_filter`, `level_dac`'s tap resistance |
 
 Every resistance is fitted as a quadratic in temperature, which is exact for rppd with its end
 terms. The chopper turns the amplifier's raw offset `VOS_RAW` (a parameter, 0 V by default)
 over between the phases, so the model's static mean is the trim's figure and its ripple follows
-the offset. The chopper phase is a divide-by-two of `clk` as in the circuit: it is held in
-phase 0 while `en` is low, released at the second falling `clk` edge after `en` rises, and
-toggled by each rising edge. `en` low also lets `vref` decay through the filter. The model
-leaves out the detector, so its chopping starts a little earlier than the circuit's. The
-amplifier's own offset is not taken from a block simulation (doc/notes/323). The ripple's one
-parameter, the tap's bandwidth `loop_hz`, is fitted to the chop records of a sign-off run
-(`make model-ripple`, `model/ripple.py`): it makes the model's ripple per volt of static-phase
-split the median of the tt seeds' records. `model/tt/bgr_ripple.svh` holds it, and `LOOP_HZ`
-overrides it.
+the offset. The chopper phase copies `clk`, as the circuit does in this revision, and `en` low
+holds phase 0 and lets `vref` decay through the filter. The amplifier's own offset is not taken
+from a block simulation (doc/notes/323), and the ripple that the model gives for a raw offset is
+an estimate through the design's 100 kHz loop crossover.
 
 The command bench `model` (`benches/model.py`) simulates the blocks through the sign-off
 netlist, so the drawn parts are extracted, writes the parameter file, runs the production

@@ -91,7 +91,4 @@ were not run here. If each costs what its nominal record does, the three benches
 10 µs ramp saves nothing, because its output enters the 0.25 % band 64.6 µs after the ramp, and
 15 µs more would pass the 80 µs limit.
 
-These pairs were run on the clock generator of 61df2bd, before the divider (doc/notes/326) came
-into the same revision. With the divider, `en` rises 20 ns before a rising clk edge (12.23 µs,
-design review R22) and the enable record fails unless `p2` rises ten times between 60 and
-80 µs, so the figures of the CI run differ from the table's in that bench.
+These pairs were run on the clock generator of 61df2bd, which this revision keeps.
