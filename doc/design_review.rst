@@ -4,8 +4,9 @@ bgr design review
 ``bgr`` is a Banba current-mode bandgap reference on IHP SG13G2 whose amplifier is chopped
 to cancel its offset, and whose 0.600 V output is set by a two-point trim at 20 and 60 °C.
 Its plan was reviewed before any circuit existed (DR1 to DR11, and R2-1 to R2-4 from a second
-reading), again on the first cut at the typical corner (R1 to R17), and on the landing with
-the three core parts drawn and extracted (R18 to R26).
+reading), again on the first cut at the typical corner (R1 to R17), on the landing with
+the three core parts drawn and extracted (R18 to R26), and on the divider's third attempt (C1
+to C10).
 
 Each row gives the failing case as the review found it, its severity, the fix or the reason
 for none, and the run or test that shows the fix. Severity is high where a binding row fails
@@ -14,10 +15,10 @@ lost, and low where only a document or a method is wrong. A row that is still op
 key in ``signoff/pending``.
 
 The failing cases quote the reviews' hand estimates and trial runs. Unless a row names
-another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of 3e683f9
-(CI), in which ``hbt_array``, ``core_res`` and ``amp_front`` are simulated from their
-extracted layout and every other block from its schematic. Three figures separated by
-slashes are tt, slow_cold and fast_hot, in that order. You can run any bench again at one
+another run, every figure under "Shown by" is from the fresh-clone ``.ci/run`` of 3759187
+(CI, whose spec table equals that of 3e683f9), in which ``hbt_array``, ``core_res`` and
+``amp_front`` are simulated from their extracted layout and every other block from its
+schematic. Three figures separated by slashes are tt, slow_cold and fast_hot, in that order. You can run any bench again at one
 corner with ``make BENCH CORNER=slow_cold``.
 
 .. list-table::
@@ -109,10 +110,10 @@ corner with ``make BENCH CORNER=slow_cold``.
      - medium
      - Chopped records start from the static solution with ``vref`` preset to the static
        mean, and the trim tester takes out the filter's lag (doc/notes/106). Long resistors
-       are a few long bodies, and the trim rows run six seeds a corner. The rest comes with
-       the clock divider (R19, R24).
-     - CI took 2327 s of wall time and 259 CPU-minutes on 8 cores (doc/ci-time.md), against
-       an aim of 200. Open as ``ci_cpu_time``.
+       are a few long bodies, and the trim rows run six seeds a corner. The start-up and
+       enable records end once their figures are decided (R24).
+     - CI took 1576 s of wall time and 178 CPU-minutes on 8 cores (doc/ci-time.md), within
+       the aim of 200.
    * - DR10
      - A 200 kHz crossover with a 10 µA input pair needs Cc ≈ 75 pF, about 50,000 µm² of
        cap_cmim.
@@ -133,10 +134,8 @@ corner with ``make BENCH CORNER=slow_cold``.
        time. A 45/55 clock turns 6 mV of raw offset into about 600 µV at the input, and every
        bench drives an exact 50 % clock.
      - high
-     - Comes with the clock divider, still to come, which makes each phase one whole clk
-       period.
-     - Open as ``clk_duty``. It will be shown by chop at 40 and 60 % duty with seeds and by
-       the divider's clkgen rows.
+     - As R2.
+     - As R2. Open as ``clk_duty``.
    * - R2-2
      - The start-up row never defined "final", so a core stuck with Q2 off and ``vref`` near
        0.35 V would pass.
@@ -179,9 +178,12 @@ corner with ``make BENCH CORNER=slow_cold``.
      - Mismatch seed 2 with a 45 % clk reads vos +323 µV against ±150 µV, because the phases
        copy clk's duty.
      - high
-     - Comes with the clock divider, still to come. Its first cut made whole-circuit records
-       stop at clk edges (doc/notes/308, 312).
-     - Open as ``clk_duty``. It will be shown by chop at 40 and 60 % duty with seeds.
+     - A divide-by-two in ``clkgen``. Its third attempt (a479ac1, doc/notes/326) made each
+       phase one clk period, but its CI run stopped 6 of 72 whole-circuit records at the
+       divider's toggling edge, so it is not in this revision.
+     - The CI run of a479ac1 showed the phases 0.005 to 0.008 % apart at 40, 50 and 60 % duty,
+       and the ten tt seeds at 40 and 60 % duty within 0.1 µV of their 50 % residual (18 of
+       20 records, two stopped). Open as ``clk_duty``.
    * - R3
      - vos ≈ 0.09 µV at tt is a calibration, because the replica rppd was sized at mid code
        and tt.
@@ -250,18 +252,22 @@ corner with ``make BENCH CORNER=slow_cold``.
        both "phases" as one and leave G·V_os (13.6 mV at seed 2) in the mean.
      - high
      - Each static solution prints its phase and fails on the wrong one, and the hint holds
-       every node (doc/notes/311). Setting the phase by ``en`` and then clk pulses comes with
-       the clock divider, still to come.
-     - psrr and loop report phases 0 and 1 at every corner. The divider's part is open as
-       ``clk_duty``.
+       every node (doc/notes/311). In a479ac1 the phase was the divider's state, set by the
+       hint's nodes (phase 1 from three clk pulses in the hint's power-up), and the start-up
+       and enable records printed their phases too.
+     - psrr and loop report phases 0 and 1 at every corner in CI. The CI run of a479ac1 solved
+       both divider phases at every corner and seed except trim at fast_hot seed 1, which
+       found no operating point. Open with the divider as ``clk_duty``.
    * - R12
      - Power-up, or ``en`` rising while clk is high, leaves the divider in an unknown or
        metastable phase, and the part then sits 2 to 4.5 % off.
      - high
-     - Comes with the clock divider, still to come, which is held in phase 0 while ``en`` is
-       low or the core is dead (as revised by R21 and R22).
-     - Open as ``clk_duty``. It will be shown by start-up with clk held and by ``en`` toggled
-       at both clk levels.
+     - In a479ac1 the divider was held in phase 0 while ``en`` was low or the core dead, and
+       released through the sampler of R21 and R22.
+     - The CI run of a479ac1: ``enable_phase`` met at every corner (``en`` raised with clk low,
+       high and 20 ns before a rising edge, dropped in phase 1 at both clk levels) and
+       ``startup_clk_held`` met at every corner and ramp. Open with the divider as
+       ``clk_duty``.
    * - R13
      - reltol 1e-3 stopped a start-up record, and allows about 0.7 mV on d and qb against the
        detector's 5.3 mV margin.
@@ -274,11 +280,10 @@ corner with ``make BENCH CORNER=slow_cold``.
        peak-to-peak over half a period.
      - medium
      - chop reads the ripple over whole 2 µs windows, each less the line through its
-       neighbours' means (doc/notes/206). The 500 kHz case comes with the clock divider, and
-       C_f grows if a seed then reads over 0.5 mV.
+       neighbours' means (doc/notes/206). C_f grows if a seed reads over 0.5 mV at 500 kHz.
      - Ripple at 1 MHz is 0.0006 / 0.0005 / 0.0007 mV in chop, and 0.005 to 0.069 mV over
-       ten tt seeds (``ripple``, ``ripple_mismatch`` met). The same rows will show 500 kHz with the
-       divider (``clk_duty``).
+       ten tt seeds in CI. The CI run of a479ac1 (500 kHz) read 0.109 to 0.251 mV over ten tt
+       seeds and 0.087 to 0.338 mV over six seeds each at slow_cold and fast_hot, so C_f stays.
    * - R15
      - The sense reservoir adds about 3 to 4.6 ns × dV/dt to V(d) − V(qb) during the ramp,
        which could release the detector early.
@@ -320,9 +325,11 @@ corner with ``make BENCH CORNER=slow_cold``.
        1 to 4 cut vos at every seed (16.0 to 8.2 µV at seed 1), left the static mean's curvature bias (15 to 21 µV) as it was,
        raised the ripple at seed 1 from 0.069 to 0.28 mV and cut a run's CPU time to 0.63×.
      - none
-     - The divider is the lever for the residual, the duty and the CPU time at once. It
-       comes with the clock divider, still to come.
-     - Open as ``clk_duty`` and ``ci_cpu_time``.
+     - The divider is the lever for the residual, the duty and the CPU time at once.
+     - The CI run of a479ac1 cut the residual at ten tt seeds from −34.3 … +56.6 µV to
+       −10.3 … +33.1 µV, but its clock generator (156 devices against 42) made every
+       whole-circuit run about 1.2× slower, and that run took 246 CPU-minutes. Open as
+       ``clk_duty``.
    * - R20
      - At slow_cold seed 1 and 105 °C the trim bench reads the chopped level 0.523 mV off the
        static mean (row 0.3 mV). The 12 µs record starts from static phase 0, and its lag correction
@@ -339,21 +346,23 @@ corner with ``make BENCH CORNER=slow_cold``.
        the 20 nA of ``power_down``. Sampling behind the en-gated NAND instead turns ``en``
        rising with clk high into a false edge.
      - medium
-     - Comes with the clock divider, still to come. ``en`` keeps gating the input NAND, and
-       the divider's hold is released only at the second falling edge of the gated clock
-       after ``en`` rose.
-     - Open as ``clk_duty``. It will be shown by ``power_down`` with clk running and by
-       ``en`` toggled at both clk levels at every corner.
+     - ``en`` keeps gating the input NAND. In a479ac1 the divider's hold was released only at
+       the second falling edge of the gated clock after ``en`` and ``run``.
+     - ``power_down`` met with clk running in CI. In the CI run of a479ac1 the clock generator
+       drew 0.003 to 1.3 nA with ``en`` low and clk running (``clkgen_power_down``) and
+       ``enable_phase`` was met at every corner. Open with the divider as ``clk_duty``.
    * - R22
      - ``run`` releases the divider asynchronously, so about 1 start-up in 100 releases it
        inside a clk edge, and for about 250 ns after ``en`` rises ``run`` still reads
        "alive".
      - high
-     - Comes with the clock divider, still to come. ``en`` and ``run`` pass through the same
-       two-stage sampler, the hold is asserted at once, and its release is armed only after
-       ``run`` has read "dead" since ``en`` rose.
-     - Open as ``clk_duty``. It will be shown by an enable record with ``en`` rising 20 ns
-       before a clk edge.
+     - In a479ac1 ``en`` and ``run`` passed through one two-stage sampler, the hold was
+       asserted at once, and the release was armed only after ``run`` had read "dead" since
+       ``en`` rose. Its review found that a short ``en`` low with the core alive never arms
+       it (C2 below).
+     - The CI run of a479ac1: the first toggle came at the expected rising edge after ``en``
+       rose 20 ns before a rising clk edge at every corner (clkgen). Open with the divider as
+       ``clk_duty``.
    * - R23
      - The plan's rule "hint at its own temperature, or continuation" forbids the slow_cold
        trim's working start and prescribes the upward sweep that stopped at −35 °C.
@@ -366,21 +375,23 @@ corner with ``make BENCH CORNER=slow_cold``.
      - The CPU budget rested on reltol 1e-3 for start-up and enable, which stopped 7 of 15
        records (doc/notes/316), and left out the duty rows with seeds.
      - medium
-     - Every record stays at reltol 1e-4, and the budget is taken from measured costs. The
-       saving comes with the clock divider, still to come (0.63× a chopped run, R19), and
-       with records that end once their figure is decided.
-     - CI took 259 CPU-minutes against the aim of 200, by bench in doc/ci-time.md. Open as
-       ``ci_cpu_time``.
+     - Every record stays at reltol 1e-4. The start-up and enable records end once their
+       figures are decided (doc/notes/325), which took their CPU time to 0.67× in side-by-side
+       runs with no figure moved.
+     - CI took 178 CPU-minutes, by bench in doc/ci-time.md, against 217 for 3e683f9 with the
+       same spec table. The CI run of a479ac1, with the divider and its duty rows, took 246.
    * - R25
      - The residual budget counts the σ of one cascode instead of the pair's difference
        (about 27 µV σ at 1 MHz), leaves out the PMOS cascodes, and ties the overlap to the
        gap, which spans 8.1 to 16.3 ns over the crossings.
      - medium
-     - Comes with the clock divider, still to come. The overlap of the output and load
-       choppers is set apart from the gap at 3 ns or less with a row of its own, and the
-       cascode areas grow 4× if a corner's worst seed still reads over 35 µV.
-     - Open as ``clk_duty``. It will be shown by the clkgen overlap row and by chop's
-       residual at the worst seed of each corner.
+     - In a479ac1 an SR latch per make-before-break phase set the overlap apart from the
+       gap, and the cascodes were grown 4× when ten tt seeds read 44 µV at 3σ. The larger
+       cascodes raised the residual (seed 3: 31.2 to 48.4 µV) and were undone
+       (doc/notes/326).
+     - The CI run of a479ac1: overlap 1.27 to 1.58 ns at the three corners (``overlap_max``
+       met), 1.23 to 2.12 ns over the five crossings in the block bench. Open as
+       ``overlap_apart``, since the latches came with the divider.
    * - R26
      - The review table stood in two files and its R2-1 row quoted first-landing figures.
        ``trim/procedure.py`` opened with a summary that cited the plan, and most circuit
@@ -395,13 +406,15 @@ corner with ``make BENCH CORNER=slow_cold``.
 Review of the clock divider
 ---------------------------
 
-The divider, its sampler and the make-before-break latches of ``circuits/clkgen.sp`` were read
-and run by a reviewer with no part in them, on the first cut of this revision (NAND latches,
-the reset delay at l = 2 µm, the block bench starting from an operating point). The reviewer
-ran the block bench at tt, slow_cold, fast_hot and ss_3v0_105c; a scratch deck for the sampler's
-timing did not finish, so C3, C4 and C5 rest on reading. The dispositions below were then made,
-and their figures are from ``signoff sim`` runs of the block bench (schematic) at the three
-corners and five crossings (doc/notes/326).
+The divider's third attempt (commit a479ac1, doc/notes/326) had its sampler, divider and
+make-before-break latches read and run by a reviewer with no part in them, on its first cut
+(NAND latches, the reset delay at l = 2 µm, the block bench starting from an operating point).
+The reviewer ran the block bench at tt, slow_cold, fast_hot and ss_3v0_105c. A scratch deck for
+the sampler's timing did not finish, so C3, C4 and C5 rest on reading. The dispositions below
+were made in a479ac1, and their figures are from its block bench (schematic) at the three
+corners and five crossings. That attempt's fresh-clone CI run then stopped 6 of 72 whole-circuit
+records, so the divider and these fixes are not in this revision (``clk_duty``,
+``overlap_apart``).
 
 .. list-table::
    :header-rows: 1
@@ -416,17 +429,17 @@ corners and five crossings (doc/notes/326).
      - The overlap read 3.18 ns at ss, 3.0 V, 105 °C, over the 3 ns limit, and the rows run
        at the three corners only. The overlap is a sum of gate delays and follows the corner.
      - high
-     - The reset delay's inverters are l = 1.4 µm (were 2 µm), which centres the overlap
-       near 1.5 ns.
+     - The reset delay's inverters were made l = 1.4 µm (from 2 µm), which centres the
+       overlap near 1.5 ns.
      - Overlap 1.23 to 2.12 ns and gap 8.7 to 17.4 ns over the three corners and five
        crossings (clkgen, doc/notes/326).
    * - C2
      - A short ``en`` low that leaves the core running never lets ``run`` read dead, so the
        arm stays clear and the divider stays held in phase 0 until ``en`` falls again.
      - medium
-     - None in this revision. The release rule (R22) needs a dead reading, so a restart
-       needs ``en`` low long enough for the core to die. The time has not been simulated.
-     - Open as ``en_short_low`` in ``signoff/pending``.
+     - None in a479ac1. The release rule (R22) needs a dead reading, so a restart needs
+       ``en`` low long enough for the core to die. The time was not simulated.
+     - Open with the divider (``clk_duty``).
    * - C3
      - The bench never raises ``run`` near a sampling edge, so the sampler's metastability is
        not run.
@@ -443,38 +456,39 @@ corners and five crossings (doc/notes/326).
    * - C5
      - Gap and overlap are read at ``vdd``/2, not at the switches' thresholds.
      - low
-     - None in this revision. The overlap at the thresholds is longer by part of the
-       drivers' edges (about 2 ns into 150 fF), and chop's residual rows hold the effect.
-     - ``offset_mismatch_corners`` and ``input_error_mismatch_corners`` (chop, seeds at
-       slow_cold and fast_hot).
+     - None in a479ac1. The overlap at the thresholds is longer by part of the drivers'
+       edges (about 2 ns into 150 fF), and chop's residual rows hold the effect.
+     - The CI run of a479ac1: six seeds each at slow_cold and fast_hot read −1.1 to
+       +48.7 µV of input error.
    * - C6
      - The bench's rail check skipped most nodes and kept a failed measure's old value, the
        hold check read ``p1`` and ``p2`` only, and the block's current had no row.
      - medium
-     - The rail check presets each value to mid-rail and reads 32 nodes, the hold check
-       reads every phase output, and ``clkgen_current`` holds 5 µA.
-     - ``enable_phase`` and ``clkgen_current`` met at every corner (clkgen).
+     - The rail check preset each value to mid-rail and read 32 nodes, the hold check read
+       every phase output, and ``clkgen_current`` held 5 µA.
+     - ``enable_phase`` and ``clkgen_current`` met at every corner in the CI run of a479ac1.
    * - C7
      - The bench started from an operating point with ``en`` low, not from a supply ramp.
      - low
-     - The bench ramps the supply from 0 V with ``uic`` (the operating point failed at
-       ss_3v6_m40c once the bench was changed to the final latches).
-     - clkgen runs at every corner and crossing.
+     - The bench ramped the supply from 0 V with ``uic`` (the operating point failed at
+       ss_3v6_m40c with the final latches).
+     - clkgen at every corner and crossing (a479ac1).
    * - C8
      - Chopped records started from the phase-0 hint, whose divider is held, so the chopper
        stayed in phase 0 for 2.25 µs and no bench checked that a record chops.
      - medium
-     - Chopped records take the clock generator's nodes from the phase-1 hint (hold
-       released). chop and enable fail a record in which ``p2`` does not rise eight and ten
-       times in their windows.
-     - Lag corrections of chop records (doc/notes/326).
+     - Chopped records took the clock generator's nodes from the phase-1 hint (hold
+       released), and chop and enable failed a record in which ``p2`` did not rise eight and
+       ten times in their windows.
+     - Lag corrections of 0.04 to 0.13 mV at ten tt seeds, from 0.28 to 0.77 mV
+       (doc/notes/326).
    * - C9
      - None: with ``en`` low only the input NAND's clk gate moves.
      - none
      - —
-     - ``clkgen_power_down`` met at every corner.
+     - ``clkgen_power_down`` met at every corner (a479ac1).
    * - C10
      - An inverter subcircuit was defined and not used.
      - low
      - Removed.
-     - ``circuits/clkgen.sp``.
+     - ``circuits/clkgen.sp`` of a479ac1.

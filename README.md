@@ -32,9 +32,10 @@ slp1 slp0 vref`. The datasheet is [doc/datasheet.md](doc/datasheet.md).
 
 ## Results
 
-Figures of the fresh-clone `.ci/run` of 3e683f9 (**CI** = `signoff run signoff/bgr.toml`,
-December 25): SIGNOFF OPEN with 37 of 39 rows met, every failure on `signoff/pending`, and the
-four planted faults caught. Wall and CPU time, by bench, are in [doc/ci-time.md](doc/ci-time.md).
+Figures of the fresh-clone `.ci/run` of 3759187 (**CI** = `signoff run signoff/bgr.toml`,
+December 25, 178 CPU-minutes): SIGNOFF OPEN with 37 of 39 rows met, every failure on
+`signoff/pending`, and the four planted faults caught. Its spec table equals that of 3e683f9.
+Wall and CPU time, by bench, are in [doc/ci-time.md](doc/ci-time.md).
 The commits after that run change documents only. The three drawn parts of the core
 (`hbt_array`, `core_res`, `amp_front`) are simulated from their extracted layout in every
 whole-circuit bench, the other blocks from their schematics; signoff labels such figures
@@ -78,8 +79,11 @@ whole-circuit bench, the other blocks from their schematics; signoff labels such
 Every chopped record starts with its analog nodes at the mean of the two static phases, so the
 filter lag that it takes out is a fraction of a millivolt (doc/notes/321). The chopped error at
 the seeds, and the trimmed chopped level's departure from the static mean at slow_cold seed 6,
-are then the chopper's residual offset (doc/notes/315); the divide-by-two of the clock
-generator, not yet in, halves it. Every static solution starts from a hint made at its own
+are then the chopper's residual offset (doc/notes/315). A divide-by-two of the clock, whose
+third attempt cut that residual at the same seeds to −10.3 … +33.1 µV, is not in this revision,
+because 6 of the 72 whole-circuit records of its CI run stopped in the simulator at its toggling
+edge (doc/notes/326). The start-up and enable records end once their figures are decided
+(doc/notes/325). Every static solution starts from a hint made at its own
 corner, temperature and supply, and each whole-circuit bench prints the hint it took
 (doc/notes/322). Every whole-circuit operating point starts with the 16 dummy HBTs of the array
 off, where ngspice's Newton otherwise fails (doc/notes/317, 319). The blocks' shortest benches

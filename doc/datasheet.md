@@ -58,7 +58,10 @@ by 0.2 % of the period, which is why the duty cycle must be 50 ± 0.1 % (±1 ns 
 edges of 5 ns or faster. The clock generator adds 0.04 % (tt), 0.00 % (slow_cold) and 0.08 %
 (fast_hot) of its own, and keeps a gap of at least 9.9 ns between the input chopper's phases
 (`clkgen` bench, CI run). Every figure below was simulated with a 50.0 % clock, so the effect of
-another duty cycle has not been simulated in this revision.
+another duty cycle has not been simulated in this revision. A divide-by-two that makes each
+phase one whole `clk` period whatever the duty was designed and run (doc/notes/326), but 6 of the
+72 whole-circuit records of its CI run stopped in the simulator at its toggling edge, so it is
+not in this revision.
 
 If you stop `clk`, the chopper stays in the phase that it stopped in, and `vref` moves to that
 static phase's level. The two static levels lie on either side of the chopped level, each off by
@@ -117,7 +120,7 @@ inside both ranges.
 
 ## Electrical characteristics
 
-Every figure in this section comes from the fresh-clone CI run of commit 3e683f9 (`.ci/run`,
+Every figure in this section comes from the fresh-clone CI run of commit 3759187 (`.ci/run`,
 which runs `signoff run` on `signoff/bgr.toml` and `signoff/core.toml`). Its verdict is SIGNOFF
 OPEN for `bgr`, with every failure on `signoff/pending`, and SIGNOFF PASS for `core`. The column
 "from" says what was simulated:
@@ -194,13 +197,14 @@ These figures are not met:
 The stretch drift row of 20 ppm/°C is judged at the three corners only, where it is met. One
 mismatch sample, fast_hot sample 5, reads 20.2 ppm/°C. The section Model below describes the
 model and its agreement with the transistors. `signoff/pending` holds the reason for
-each open row and for the parts not yet built, among them the clock generator's divider.
+each open row and for the parts not yet built, among them the clock generator's divider and
+the make-before-break overlap set apart from the gap.
 
 ## Plots
 
 `make plots` runs `doc/plots.py` on the run folders of a sign-off run (by default
 `build/signoff/bgr`), and the plots here were drawn from those of the CI run of 1d7b8aa, whose
-figures are those of 3e683f9. For a waveform it copies the run's expanded deck into
+figures are those of 3e683f9 and 3759187. For a waveform it copies the run's expanded deck into
 `build/plots/`, adds a `wrdata` after the analysis, runs it again, and stops unless the rerun
 prints the run's own figures. The trim curves are the ones that each trim run prints (a run
 that printed none is replayed with the transistor tester, `benches/tester.py`, and checked

@@ -1,10 +1,11 @@
-# 326: the divide-by-two in the whole circuit
+# 326: the divider's third attempt
 
 **Seen.** The first cut of the divider (doc/notes/308, 312) made whole-circuit records stop with
 a NaN at its toggling edge, so `clkgen` kept each chopper phase as long as clk's high or low
 time, and the offset rows held only with a 50.0 % clock (design review R2).
 
-**Design.** `circuits/clkgen.sp` now has, behind the en-gated input NAND:
+**Design.** The third attempt (commit a479ac1, `circuits/clkgen.sp` and
+`benches/clkgen_run.sp` there) had, behind the en-gated input NAND:
 
 - an arm stage that is cleared while `en` is low and set once `run` reads dead, so the stale
   "alive" of the detector's first 250 ns after `en` rises cannot release the divider (R22);
@@ -24,7 +25,7 @@ Every sampler, divider and latch gate has l = 2 µm (1.4 µm in the reset delay)
 estimate on its output, which gives edges of about 1 ns. The block bench starts from a supply
 ramp with `en` low and `uic`, as note 308 found necessary.
 
-**Three things that had to change on the way.**
+**Three things that changed on the way.**
 
 1. With a weak `g` inverter, the slave's load on `g` changed with the divider's state and moved
    `g`'s edge by 0.76 ns between the two toggles: phase 1 lasted 2.3 ns longer than phase 0
@@ -33,21 +34,20 @@ ramp with `en` low and `uic`, as note 308 found necessary.
 2. Newton from the hint ended in a NaN on every node at fast_hot, 60 °C, phase 1, and the
    transient op after it and alone failed as well. The hint then held the nodes between series
    transistors of the new gates, which only leakage sets while the stack is off. Without them
-   (`STACKED` in `benches/tester.py`, left out of every hint and chopped start) Newton converged
-   from the same hint. `make hint` now also tries the transient op alone where Newton and the
-   transient op after it both fail (ff_wcs, slow_cold_60c and ss_3v0_105c take it).
+   (`STACKED` in that revision's `benches/tester.py`, left out of every hint and chopped start)
+   Newton converged from the same hint. Its `make hint` also tried the transient op alone where
+   Newton and the transient op after it both failed (slow_cold_60c and ss_3v0_105c took it).
 3. The first cut of this divider (NAND latches, 250 MOS devices in `clkgen`) made a chopped
    record of the whole circuit 1.6× slower than with the old `clkgen` (42 devices), because
    every device is evaluated at every step. Set-only sampler stages and AOI latches bring the
    block to 156 devices, and the whole bgr from 327 to 441.
 
-**Whole circuit.** Three 40 µs power-up records with clk running from the start (KLU,
-trapezoidal, steps of at most 10 ns, reltol 1e-4, `uic`) ran to their end at tt, slow_cold and
-fast_hot, and the divider toggled every microsecond from the third rising clk edge after `run`
-read alive. The recipe of `benches/fixture.sp` is therefore unchanged, and no side-by-side runs
-of another recipe were needed. The 40 power-up transients of `make hint` (phase 1 from three
-clk pulses 30 µs into the record) and every whole-circuit bench at tt ran to their end with the
-divider in.
+**Whole circuit, by hand.** Three 40 µs power-up records with clk running from the start
+(KLU, trapezoidal, steps of at most 10 ns, reltol 1e-4, `uic`) ran to their end at tt, slow_cold
+and fast_hot, and the divider toggled every microsecond from the third rising clk edge after
+`run` read alive. The 40 power-up transients of `make hint` (phase 1 from three clk pulses
+30 µs into the record) and every whole-circuit bench at tt ran to their end, so the fixture's
+recipe was kept.
 
 **Block bench.** `clkgen` at 50 % duty and `clkgen_at` at 40 and 60 %:
 
@@ -66,16 +66,16 @@ the other three crossings the overlap read 1.31 to 1.63 ns and the gap 10.5 to 1
 at both clk levels, gave the first divider edge at the expected rising edge and no sampler or
 divider node between the rails at every point (`en_ok = 1`).
 
-**Chopped records start released.** The phase-0 hint holds the divider, so a chopped record
+**Chopped records started released.** The phase-0 hint holds the divider, so a chopped record
 started from it stayed in phase 0 for 2.25 µs before its first toggle. At ten tt seeds the
 filter lag that chop then took out of its window was 0.28 to 0.77 mV (the correction's own error
-is 4 to 6 % of that). Chopped records of chop, chop_at and the trim tester therefore take the
+is 4 to 6 % of that). Chopped records of chop, chop_at and the trim tester therefore took the
 clock generator's nodes from static phase 1, whose hold is released, and chop from the first
-rising clk edge. chop and enable also fail a record in which `p2` does not rise eight or ten
-times in their windows, so a divider left in its hold gives no figure.
+rising clk edge, and read lags of 0.04 to 0.13 mV at the same seeds. chop and enable also
+failed a record in which `p2` did not rise eight or ten times in their windows.
 
-**The trim tester's window.** The tester's chopped records settle 4 µs before their 4 µs window
-(were 8 µs). One run of each corner (tt, slow_cold, fast_hot, drawn parts extracted) measured
+**The trim tester's window.** The tester's chopped records settled 4 µs before their 4 µs window
+(8 µs in this revision). One run of each corner (tt, slow_cold, fast_hot, drawn parts extracted) measured
 both windows in the same records: the two read within 0.006 mV of each other at −40, 20, 60 and
 105 °C, against the 0.3 mV of `dc_agreement` (largest at slow_cold, 105 °C: +0.084 and
 +0.090 mV).
@@ -89,5 +89,35 @@ tap dipped by 6 mV within 3.3 µs of a chopped record's start, and the record re
 0.97 mV below the static mean. The same deck with the earlier cascodes and the same start read
 +0.02 mV. Each chopper edge swaps the cascodes' sources, and the charge moved then grows with
 their capacitance (four times larger), which outweighs the halved mismatch (doc/notes/204 saw
-the per-millivolt effect rise with area). The cascodes are back at 24u × 6u and 32u × 4u, and
-`input_error_mismatch` stands on `signoff/pending` with this attempt.
+the per-millivolt effect rise with area). The cascodes went back to 24u × 6u and 32u × 4u.
+
+**The CI run.** The fresh-clone `.ci/run` of a479ac1 (drawn parts extracted) ended in SIGNOFF
+FAIL, 38 of 49 spec items, after 246 CPU-minutes. Six of its 72 chopped and start-up records
+stopped with "timestep too small" and a NaN, each about 30 ns after a rising clk edge, where the
+divider has toggled and the chopper switches move:
+
+| record | stopped at |
+|---|---|
+| startup, tt, 10 µs ramp | 10.07 µs |
+| startup, slow_cold, 10 µs ramp | 24.28 µs |
+| startup, slow_cold, 200 µs ramp | 80.44 µs |
+| startup, slow_cold, 10 µs ramp, seed 2 | 61.28 µs |
+| chop_at, tt, 40 % duty, seed 8 | 18.28 µs |
+| chop_at, tt, 60 % duty, seed 3 | 4.28 µs |
+
+The trim bench at fast_hot seed 1 found no static operating point. The records that ran to
+their end gave what the divider was built for. The phases differed by 0.005 to 0.008 % of the
+period at 40, 50 and 60 % duty and every corner, and the `en` rows were met (clkgen, clkgen_at).
+At the ten tt seeds the residual offset read −10.3 to +33.1 µV (−34.3 to +56.6 µV at 1 MHz) and
+the input-referred chopped error +0.1 to +41.7 µV, with 2 outside ±35 µV (4 at 1 MHz). At 40 and
+60 % duty the same seeds read within 0.1 µV of their 50 % figures. At six seeds each, slow_cold
+read −1.1 to +46.9 µV and fast_hot +11.9 to +48.7 µV of input error, and the ripple over whole
+2 µs periods was 0.087 to 0.338 mV (row 1 mV).
+
+**Status.** The divider's whole-circuit records still stop after three recorded attempts (doc/notes/308,
+312 and this one), so the divider and its rows stay out of this revision, and `clk_duty` stands on
+`signoff/pending`. The make-before-break latches came with it and were not run in the whole
+circuit on their own, because their edges move the chopper switches at the instant where these
+records stopped (`overlap_apart`). The stops follow the divider's switching and not one device,
+as in doc/notes/312. A next attempt can bisect them in the deck of the tt start-up record, which
+stopped at 10.07 µs in a run of about five minutes.
