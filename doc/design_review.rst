@@ -327,9 +327,9 @@ corner with ``make BENCH CORNER=slow_cold``.
      - none
      - The divider is the lever for the residual, the duty and the CPU time at once.
      - The CI run of a479ac1 cut the residual at ten tt seeds from −34.3 … +56.6 µV to
-       −10.3 … +33.1 µV, but its clock generator (156 devices against 42) made every
-       whole-circuit run about 1.2× slower, and that run took 246 CPU-minutes. Open as
-       ``clk_duty``.
+       −10.3 … +33.1 µV, but its clock generator (156 devices against 42) made a chop run
+       take 98 s against 79 s in the CI run of 3759187, and that run took 246 CPU-minutes.
+       Open as ``clk_duty``.
    * - R20
      - At slow_cold seed 1 and 105 °C the trim bench reads the chopped level 0.523 mV off the
        static mean (row 0.3 mV). The 12 µs record starts from static phase 0, and its lag correction
@@ -480,8 +480,8 @@ records, so the divider and these fixes are not in this revision (``clk_duty``,
      - Chopped records took the clock generator's nodes from the phase-1 hint (hold
        released), and chop and enable failed a record in which ``p2`` did not rise eight and
        ten times in their windows.
-     - Lag corrections of 0.04 to 0.13 mV at ten tt seeds, from 0.28 to 0.77 mV
-       (doc/notes/326).
+     - Lag corrections of 0.02 to 0.13 mV at ten tt seeds in the CI run of a479ac1, against
+       0.28 to 0.77 mV in a hand run from the held phase 0 (doc/notes/326).
    * - C9
      - None: with ``en`` low only the input NAND's clk gate moves.
      - none

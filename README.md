@@ -80,9 +80,9 @@ Every chopped record starts with its analog nodes at the mean of the two static 
 filter lag that it takes out is a fraction of a millivolt (doc/notes/321). The chopped error at
 the seeds, and the trimmed chopped level's departure from the static mean at slow_cold seed 6,
 are then the chopper's residual offset (doc/notes/315). A divide-by-two of the clock, whose
-third attempt cut that residual at the same seeds to −10.3 … +33.1 µV, is not in this revision,
-because 6 of the 72 whole-circuit records of its CI run stopped in the simulator at its toggling
-edge (doc/notes/326). The start-up and enable records end once their figures are decided
+third attempt cut that residual at the same seeds to −10.3 … +33.1 µV (CI run of a479ac1, drawn
+parts extracted), is not in this revision, because 6 of the 72 whole-circuit records of that run
+stopped in the simulator at its toggling edge (doc/notes/326). The start-up and enable records end once their figures are decided
 (doc/notes/325). Every static solution starts from a hint made at its own
 corner, temperature and supply, and each whole-circuit bench prints the hint it took
 (doc/notes/322). Every whole-circuit operating point starts with the 16 dummy HBTs of the array

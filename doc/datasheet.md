@@ -59,9 +59,10 @@ edges of 5 ns or faster. The clock generator adds 0.04 % (tt), 0.00 % (slow_cold
 (fast_hot) of its own, and keeps a gap of at least 9.9 ns between the input chopper's phases
 (`clkgen` bench, CI run). Every figure below was simulated with a 50.0 % clock, so the effect of
 another duty cycle has not been simulated in this revision. A divide-by-two that makes each
-phase one whole `clk` period whatever the duty was designed and run (doc/notes/326), but 6 of the
-72 whole-circuit records of its CI run stopped in the simulator at its toggling edge, so it is
-not in this revision.
+phase one whole `clk` period whatever the duty was designed and run (doc/notes/326). Its block
+bench (schematic) put the phases within 0.011 % of each other at 40 to 60 % duty, but 6 of the
+72 whole-circuit records of its CI run (a479ac1, drawn parts extracted) stopped in the simulator
+at its toggling edge, so it is not in this revision.
 
 If you stop `clk`, the chopper stays in the phase that it stopped in, and `vref` moves to that
 static phase's level. The two static levels lie on either side of the chopped level, each off by

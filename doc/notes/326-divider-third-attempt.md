@@ -25,22 +25,32 @@ Every sampler, divider and latch gate has l = 2 µm (1.4 µm in the reset delay)
 estimate on its output, which gives edges of about 1 ns. The block bench starts from a supply
 ramp with `en` low and `uic`, as note 308 found necessary.
 
-**Three things that changed on the way.**
+**What changed on the way.**
 
 1. With a weak `g` inverter, the slave's load on `g` changed with the divider's state and moved
    `g`'s edge by 0.76 ns between the two toggles: phase 1 lasted 2.3 ns longer than phase 0
    (0.115 % of the period). A strong `g` driver (2 µm / 1 µm, l = 0.45 µm) leaves 0.04 ns and
-   0.006 % (tt).
+   0.006 % (hand ngspice run of the block bench at tt, schematic). The same figure at the
+   output, the residual offset at 40 and 60 % clk duty, moved by under 0.1 µV from its 50 %
+   value at ten tt seeds in the CI run of a479ac1.
+4. The reset delay's inverters at l = 2 µm put the overlap at 3.18 ns at ss, 3.0 V, 105 °C
+   (the reviewer's run, finding C1), over its 3 ns limit, because the overlap is a sum of gate
+   delays and follows the corner. At l = 1.4 µm it reads 1.23 to 2.12 ns over the corners and
+   crossings. The block bench's operating point then failed at ss_3v6_m40c, so the bench
+   starts from a supply ramp with `uic` instead (finding C7).
 2. Newton from the hint ended in a NaN on every node at fast_hot, 60 °C, phase 1, and the
    transient op after it and alone failed as well. The hint then held the nodes between series
    transistors of the new gates, which only leakage sets while the stack is off. Without them
    (`STACKED` in that revision's `benches/tester.py`, left out of every hint and chopped start)
    Newton converged from the same hint. Its `make hint` also tried the transient op alone where
    Newton and the transient op after it both failed (slow_cold_60c and ss_3v0_105c took it).
-3. The first cut of this divider (NAND latches, 250 MOS devices in `clkgen`) made a chopped
-   record of the whole circuit 1.6× slower than with the old `clkgen` (42 devices), because
-   every device is evaluated at every step. Set-only sampler stages and AOI latches bring the
-   block to 156 devices, and the whole bgr from 327 to 441.
+3. The first cut of this divider (NAND latches, 250 MOS devices in `clkgen`) made a chop run at
+   tt take 127 s against 70 to 87 s with the old `clkgen` of 42 devices (hand `signoff sim`
+   runs on a shared machine, and the CI run of 3e683f9), because every device is evaluated at
+   every step. Set-only sampler stages and AOI latches bring the block to 156 devices and the
+   whole bgr from 327 to 441. In the CI runs of a479ac1 and 3759187 (drawn parts extracted) a
+   chop run took 98 s against 79 s, a startup_held run 173 s against 117 s and an enable run
+   341 s against 258 s.
 
 **Whole circuit, by hand.** Three 40 µs power-up records with clk running from the start
 (KLU, trapezoidal, steps of at most 10 ns, reltol 1e-4, `uic`) ran to their end at tt, slow_cold
@@ -68,20 +78,22 @@ divider node between the rails at every point (`en_ok = 1`).
 
 **Chopped records started released.** The phase-0 hint holds the divider, so a chopped record
 started from it stayed in phase 0 for 2.25 µs before its first toggle. At ten tt seeds the
-filter lag that chop then took out of its window was 0.28 to 0.77 mV (the correction's own error
-is 4 to 6 % of that). Chopped records of chop, chop_at and the trim tester therefore took the
+filter lag that chop then took out of its window was 0.28 to 0.77 mV (hand `signoff sim` run
+with the drawn parts extracted; the correction's own error is 4 to 6 % of that). Chopped records of chop, chop_at and the trim tester therefore took the
 clock generator's nodes from static phase 1, whose hold is released, and chop from the first
-rising clk edge, and read lags of 0.04 to 0.13 mV at the same seeds. chop and enable also
+rising clk edge, and read lags of 0.02 to 0.13 mV at the same seeds in the CI run of
+a479ac1. chop and enable also
 failed a record in which `p2` did not rise eight or ten times in their windows.
 
 **The trim tester's window.** The tester's chopped records settled 4 µs before their 4 µs window
-(8 µs in this revision). One run of each corner (tt, slow_cold, fast_hot, drawn parts extracted) measured
+(8 µs in this revision). One hand `signoff sim` run of each corner (tt, slow_cold, fast_hot,
+drawn parts extracted) measured
 both windows in the same records: the two read within 0.006 mV of each other at −40, 20, 60 and
 105 °C, against the 0.3 mV of `dc_agreement` (largest at slow_cold, 105 °C: +0.084 and
 +0.090 mV).
 
-**Cascodes grown fourfold: tried and undone.** Ten tt seeds at 500 kHz (started from the held
-phase 0) read a residual offset of −12.4 to +31.2 µV, 44 µV at 3σ, so the folded cascode's NMOS
+**Cascodes grown fourfold: tried and undone.** In hand `signoff sim` runs with the drawn parts
+extracted, ten tt seeds at 500 kHz (started from the held phase 0) read a residual offset of −12.4 to +31.2 µV, 44 µV at 3σ, so the folded cascode's NMOS
 and PMOS cascodes were grown fourfold (48u × 12u and 64u × 8u, W/L kept). The residual rose
 instead: 11.0 µV at tt without mismatch (was 3.5), seed 3 48.4 µV (was 31.2), seed 4 19.5 (was
 15.0), the ripple without mismatch 0.017 mV (was 0.0008). In the trim tester at slow_cold the
